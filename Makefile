@@ -1,0 +1,49 @@
+# Cellsense modulator: generated files, tests and sign-off
+PYTHON ?= python3
+CONFIG := signoff/modulator.toml
+VENV := build/venv
+
+.PHONY: all build decks sizing setup test pytest signoff pending main clean
+
+all: build
+
+build: decks
+
+# stability decks, typed out by their generator; signoff compares them with bench/
+decks: build/decks/stb1.sp build/decks/stb2.sp
+
+build/decks/stb1.sp build/decks/stb2.sp: bench/stb_decks.py
+	$(PYTHON) bench/stb_decks.py build/decks
+
+# gm/ID and gate delay tables, regenerated in place from the kit's models
+sizing:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay.py
+
+# Python environment for a clean machine
+setup:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy pytest
+
+# the project's tests, then sign-off, then what is still open
+test: build
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# the whole modulator on transistors at the typical corner
+main: build
+	signoff sim $(CONFIG) dc --corner tt
+	signoff sim $(CONFIG) sine --corner tt
+
+clean:
+	rm -rf build

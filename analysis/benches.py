@@ -1,0 +1,235 @@
+"""Post scripts of the benches: each reads what its deck wrote and prints 'name = value' figures."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasurementError, deck, digital, margins, noise, spectrum, transient, wrdata
+
+BREAK_FSTOP = 10e9
+BAND_LOW, BAND_HIGH = 30.0, 8e3
+FEEDBACK_GAIN = 0.5
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def corner_value(name):
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None:
+        raise MeasurementError(f"SIGNOFF_{name.upper()} is not set")
+    return deck.number(text)
+
+
+def loop(folder, kind, tag):
+    voltage = wrdata.read(folder / f"{kind}_v_{tag}.txt", minimum_rows=10)
+    current = wrdata.read(folder / f"{kind}_i_{tag}.txt", minimum_rows=10)
+    frequency = wrdata.column(voltage, "frequency")
+    if len(frequency) != len(current["frequency"]) or not np.allclose(frequency, current["frequency"]):
+        raise MeasurementError(f"the {kind} {tag} injections were swept over different frequencies")
+    gain = margins.loop_gain(wrdata.column(voltage, "tv"), wrdata.column(current, "ti"))
+    return margins.margins(frequency, gain, fstop=BREAK_FSTOP)
+
+
+def stb(folder, deck_path):
+    values = deck.params(deck_path)
+    tdm, tcm = deck.need(values, "tdm", "tcm")
+    found = {}
+    for kind in ("dm", "cm"):
+        for tag in ("main", "big", "hold"):
+            found[kind, tag] = loop(folder, kind, tag)
+
+    for kind in ("dm", "cm"):
+        main, big, hold = (found[kind, tag] for tag in ("main", "big", "hold"))
+        show(f"pm_{kind}_deg", main.phase_margin_deg)
+        show(f"gm_{kind}_db", main.gain_margin_db)
+        show(f"fc_{kind}_mhz", main.crossover_hz / 1e6)
+        show(f"pm_{kind}_shift_deg", big.phase_margin_deg - main.phase_margin_deg)
+        show(f"gm_{kind}_shift_db", big.gain_margin_db - main.gain_margin_db)
+        show(f"pm_{kind}_hold_deg", hold.phase_margin_deg)
+        show(f"gm_{kind}_hold_db", hold.gain_margin_db)
+
+    log = deck.log_values(folder / "run.log")
+    vg_clocked, out_clocked, vg_frozen, out_frozen = deck.need(
+        log, "vg_clocked", "out_clocked", "vg_frozen", "out_frozen", where="run.log")
+    show("op_error_mv", 1e3 * max(abs(vg_frozen - vg_clocked), abs(out_frozen - out_clocked)))
+
+    # overshoot of the closed loop's response to a small step in the break, for information
+    step = wrdata.read(folder / "step.txt")
+    time = wrdata.column(step, "time")
+    names = [name for name in step if name != "time"]
+    if len(names) != 2:
+        raise MeasurementError("step.txt must hold the two OTA outputs")
+    plus, minus = step[names[0]], step[names[1]]
+    for kind, wave, start, end in (("dm", plus - minus, tdm, tcm), ("cm", (plus + minus) / 2, tcm, time[-1])):
+        overshoot = transient.overshoot_pct(time, wave, start, end)
+        show(f"overshoot_{kind}_pct", overshoot)
+        if overshoot > 0:
+            show(f"pm_{kind}_from_overshoot_deg", margins.phase_margin_from_overshoot(overshoot / 100))
+
+
+def period_bits(folder, supply):
+    """Bit of each period, read from bs sampled once a period, after its strobe."""
+    samples = wrdata.read(folder / "bits.txt")
+    return digital.to_bits(wrdata.column(samples, "v(bs)"), supply)
+
+
+def record(bits, first, count):
+    """Bits of periods first to first + count - 1; the sample at index k + 1 holds period k."""
+    first, count = int(first), int(count)
+    if first + count + 1 > len(bits):
+        raise MeasurementError(f"the record needs {first + count + 1} samples and the run gave {len(bits)}")
+    return bits[first + 1:first + count + 1]
+
+
+def dc(folder, deck_path):
+    values = deck.params(deck_path)
+    nreset, nrecord = deck.need(values, "nreset", "nrecord")
+    supply = corner_value("vdd")
+    bits = record(period_bits(folder, supply), nreset, nrecord)
+    show("density", digital.density(bits))
+
+    log = deck.log_values(folder / "run.log")
+    currents = deck.need(log, "supply_a", "refp_a", "refn_a", "cm_a", where="run.log")
+    volts = [supply, corner_value("vrefp"), corner_value("vrefn"), corner_value("vcm")]
+    # ngspice counts a source's current into its positive terminal
+    show("power_mw", digital.power_mw([(v, -i) for v, i in zip(volts, currents)]))
+
+
+def sine(folder, deck_path):
+    values = deck.params(deck_path)
+    nreset, nsettle, nrecord, tone = deck.need(values, "nreset", "nsettle", "nrecord", "tonebin")
+    bits = record(period_bits(folder, corner_value("vdd")), nreset + nsettle, nrecord)
+    show("sndr_db", spectrum.sndr_db(spectrum.bits_to_levels(bits), int(tone), 128))
+
+
+def rising_crossings(time, values, level):
+    """Times at which a waveform rises through a level, interpolated."""
+    above = values >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (level - values[index]) / (values[index + 1] - values[index]) * (time[index + 1] - time[index])
+
+
+def falling_crossings(time, values, level):
+    return rising_crossings(time, -values, -level)
+
+
+def settle(folder, deck_path):
+    values = deck.params(deck_path)
+    period, stretch, band = deck.need(values, "period", "nstretch", "settle_band")
+    supply = corner_value("vdd")
+    waves = wrdata.read(folder / "settle.txt")
+    time = wrdata.column(waves, "time")
+    output = wrdata.column(waves, "v(y1p)") - wrdata.column(waves, "v(y1n)")
+    starts = rising_crossings(time, wrdata.column(waves, "v(ph2d)"), supply / 2)
+    ends = falling_crossings(time, wrdata.column(waves, "v(ph2)"), supply / 2)
+    if len(starts) < 2 or not len(ends):
+        raise MeasurementError("settle.txt shows no stretched ph2 after a normal one")
+
+    # the stretched ph2 ends with the record, a tenth of a period after the last multiple
+    start = starts[-1]
+    end = time[-1] - 0.05 * period
+    if end - start < stretch * period:
+        raise MeasurementError("the last ph2 is not the stretched one")
+    show("step_v", np.interp(end, time, output) - np.interp(start, time, output))
+    show("settle_ns", 1e9 * transient.settle_time(time, output, start, end, band))
+
+    # integration window of the last normal period: ph2d rising to ph2 falling
+    normal = [edge for edge in ends if starts[-2] < edge < start]
+    if normal:
+        show("window_ns", 1e9 * (normal[0] - starts[-2]))
+
+
+def offset(folder, deck_path):
+    values = deck.params(deck_path)
+    nreset, ndrift = deck.need(values, "nreset", "ndrift")
+    samples = wrdata.read(folder / "drift.txt")
+    output = wrdata.column(samples, "v(y1p)") - wrdata.column(samples, "v(y1n)")
+    first = int(nreset) + 2
+    last = first + int(ndrift)
+    if last >= len(output):
+        raise MeasurementError(f"drift.txt has {len(output)} samples, {last + 1} needed")
+    show("offset_mv", transient.offset_mv(output[first], output[last], ndrift, FEEDBACK_GAIN))
+
+
+def startup(folder, deck_path):
+    values = deck.params(deck_path)
+    ramp = corner_value("tramp") if os.environ.get("SIGNOFF_TRAMP") else deck.need(values, "tramp")[0]
+    waves = wrdata.read(folder / "startup.txt")
+    time = wrdata.column(waves, "time")
+    names = [name for name in waves if name != "time"]
+    if len(names) != 4:
+        raise MeasurementError("startup.txt must hold the ramped and running ib1 and vcmi")
+    current, current_running, vcmi, vcmi_running = (waves[name] for name in names)
+    settles = [transient.startup_settle(time, current, ramp, current_running[-1]),
+               transient.startup_settle(time, vcmi, ramp, vcmi_running[-1])]
+    show("ib1_ua", 1e6 * current_running[-1])
+    show("vcmi_v", vcmi_running[-1])
+    show("settle_us", 1e6 * max(settles))
+
+
+def testmode(folder, deck_path):
+    values = deck.params(deck_path)
+    period, nreset, nhold, ramp = deck.need(values, "period", "nreset", "nhold", "tramp")
+    supply = corner_value("vdd")
+    waves = wrdata.read(folder / "frame.txt")
+    time = wrdata.column(waves, "time")
+
+    def wave(name):
+        return wrdata.column(waves, f"v({name})")
+
+    start = (nreset + 8.6) * period
+    end = (nreset + 9 + nhold) * period
+    pad = wave("tp") - wave("tn")
+    integrator = wave("xdut.y1p") - wave("xdut.y1n")
+    show("overshoot_pct", transient.overshoot_pct(time, pad, start, end))
+    show("overshoot_integrator_pct", transient.overshoot_pct(time, integrator, start, end))
+    show("step_mv", 1e3 * (np.interp(end, time, integrator) - np.interp(start, time, integrator)))
+
+    # input common mode at the end of the step's ph2 against vcmi
+    transfer_end = (nreset + 9) * period
+    common = (wave("xdut.vg1p") + wave("xdut.vg1n")) / 2 - wave("xdut.vcmi")
+    show("vg_cm_error_mv", 1e3 * np.interp(transfer_end, time, common))
+
+    # every retimed control edge after the supply ramp must fall while the phases it gates are low
+    violations = 0
+    for control, phases in (("xdut.rst1", ("xdut.ph2", "xdut.ph2d")), ("xdut.hold", ("xdut.ph1", "xdut.ph1d"))):
+        level = wave(control)
+        edges = np.concatenate([rising_crossings(time, level, supply / 2), falling_crossings(time, level, supply / 2)])
+        edges = edges[edges > ramp]
+        for phase in phases:
+            violations += int(np.sum(np.interp(edges, time, wave(phase)) > 0.1 * supply))
+    show("control_edges_in_phase", violations)
+
+
+def noise1(folder, deck_path):
+    spectra = noise.read_raw(folder / "spectrum.raw")
+    feedback = wrdata.read(folder / "beta.txt", minimum_rows=10)
+    total, flicker, rest = noise.referred_noise(spectra, wrdata.column(feedback, "beta"), BAND_LOW, BAND_HIGH)
+    show("noise_uv", 1e6 * total)
+    show("flicker_uv", 1e6 * flicker)
+    show("thermal_uv", 1e6 * rest)
+    for name, value in noise.largest_flicker(spectra):
+        print(f"output flicker density {value:.3g} V/rtHz at {BAND_LOW:g} Hz from {name}", file=sys.stderr)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["stb", "dc", "sine", "settle", "offset", "startup", "testmode", "noise1"])
+    parser.add_argument("deck", help="the bench's deck, for its parameters")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
+    options = parser.parse_args(argv)
+    try:
+        globals()[options.bench](Path(options.folder), options.deck)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

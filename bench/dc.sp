@@ -1,0 +1,34 @@
+* dc: whole modulator at a DC input of 0.25 full scale, from supply ramp and reset
+.include ../circuit/modulator.spice
+.include harness.spice
+
+.param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5
+.param period=488.28125n tramp=2u nreset=8 nrecord=512
+.param udiff=0.2
+
+Vsp sp 0 {vcm+udiff/2}
+Vsn sn 0 {vcm-udiff/2}
+Vint1rst int1rstraw rstraw 0
+Vhold int1_hold 0 0
+Vmid dac1_mid 0 0
+Vbufen buf_en 0 0
+
+* A wider truncation tolerance keeps the long record inside its time budget. It sets the step size only,
+* and the charge that each phase leaves on the capacitors does not depend on the path taken to it.
+.options trtol=25
+
+.tran {period} {(nreset+nrecord+1)*period} 0 {period/20}
+.meas tran supply_a avg i(vdd) from={(nreset+1)*period} to={(nreset+nrecord+1)*period}
+.meas tran refp_a avg i(vrefp) from={(nreset+1)*period} to={(nreset+nrecord+1)*period}
+.meas tran refn_a avg i(vrefn) from={(nreset+1)*period} to={(nreset+nrecord+1)*period}
+.meas tran cm_a avg i(vcm) from={(nreset+1)*period} to={(nreset+nrecord+1)*period}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(bs) vdd#branch vrefp#branch vrefn#branch vcm#branch
+run
+linearize v(bs)
+wrdata bits.txt v(bs)
+.endc
+.end

@@ -1,0 +1,32 @@
+* bench side of the whole modulator
+
+* supply ramp, bench cells on their own supply so that power counts the IP alone
+Vdd vdd 0 pwl(0 0 {tramp} {vdd})
+Vddb vddb 0 {vdd}
+
+* bench references
+Vrefp vrefp 0 {vrefp}
+Vrefn vrefn 0 {vrefn}
+Vcm vcm 0 {vcm}
+
+* differential source, 1 kohm in each leg
+Rsp sp inp 1k
+Rsn sn inn 1k
+
+* 2.048 MHz clock with 1 ns edges; each edge rises a tenth of a period after a multiple of the period
+Vclk clkraw 0 pulse(0 {vdd} {period/10} 1n 1n {period/2-1n} {period})
+Xclkbuf clkraw 0 0 vddb vddb clk sky130_fd_sc_hd__buf_2
+
+* reset released just after a rising clock edge, as from a register
+Vrst rstraw 0 pwl(0 {vdd} {nreset*period+period/10+2n} {vdd} {nreset*period+period/10+3n} 0)
+Xrstbuf rstraw 0 0 vddb vddb rst sky130_fd_sc_hd__buf_2
+Xint1rstbuf int1rstraw 0 0 vddb vddb int1_rst sky130_fd_sc_hd__buf_2
+
+* bitstream into a kit flip-flop
+Xbsff clk bs 0 0 vddb vddb bsq sky130_fd_sc_hd__dfxtp_1
+
+Xdut vdd 0 inp inn vrefp vrefn vcm clk rst int1_rst int1_hold dac1_mid buf_en bs tp tn modulator
+
+* pad loads
+Ctp tp 0 10p
+Ctn tn 0 10p

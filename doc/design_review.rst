@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and its locked limits. A second reading added cases 12 to 15. Each row gives the failing case, its severity, the fix now in the design (or why there is none yet) and the test or run that covers it. "Not built yet" means the part is on ``signoff/pending`` and the rule is written into that part's description there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the switches frozen in ph2, the only DC path to a virtual ground is the bias resistor across Ci1, so the input pair sits at 0.9 V instead of vcmi and a pfet pair loses its tail headroom at ss_cold. Both resistor values land on the same wrong point.
+     - serious
+     - A source of vcmi - vcm in series with each resistor across an integrating capacitor. The deck compares its operating point with the end of the integration phase in a clocked run at the same corner.
+     - rows ``stb1_operating_point`` and ``stb2_operating_point`` (stb1, stb2 at every corner)
+   * - 2
+     - A lone resistor from cmc to a fixed voltage opens the common-mode loop at DC, and one from the outputs settles them at cmref.
+     - serious
+     - cmc is fed from the output midpoint through a resistor in series with a source of cmref - vcm.
+     - the same two rows
+   * - 3
+     - At 13 MHz GBW and 55 degrees, linear settling to 0.05% takes 238 ns at ss_cold, and a constant-gm reference cuts currents by up to 43% there.
+     - serious
+     - OTA1 is sized for at least 19 MHz GBW at ss_cold by gm, with slew and buffer currents budgeted at ss_cold currents and up to 250 uA of supply current.
+     - row ``settling`` (settle1 at every corner), margins in stb1
+   * - 4
+     - A single 4096-sample spectrum of a chaotic bit pattern scatters by about 3 dB, so an 80 dB transistor row would flip on unrelated edits.
+     - serious
+     - The transistor row ``function_tt`` holds 76 dB, and the 80 dB is carried by the model's SNDR row. The sine stimulus was checked against the ideal loop.
+     - ``tests/test_spectrum.py`` (the ideal loop on the sine bench's stimulus reads within 2 dB of the 84 dB median)
+   * - 5
+     - Whole-circuit transients cost 0.3 to 0.7 s of one core a period, so the planned records exceed the CPU budget.
+     - serious
+     - The cost of a period was measured on the netlist that CI runs and the records were sized from it. Only measured nodes are saved and the clock generator keeps few gates.
+     - the timing run recorded in the README
+   * - 6
+     - The controller's flip-flops change on clk rising, in the tail of ph2, so dac1_mid can fall while the top-plate switch is still closed.
+     - serious
+     - Every control that gates a switch passes a latch transparent only while the opposite phase is high.
+     - row ``control_retiming`` (testmode at every corner)
+   * - 7
+     - A 00 to 11 change on the test pins with a nanosecond of skew decodes as 01 for one period and resets the first integrator.
+     - minor
+     - Not built yet: the controller acts on a new code only when two synchronized samples agree, with the skewed change as a bench case.
+     - pending (controller)
+   * - 8
+     - The quantization figure was the best tone, and the loop overloads above about -4 dBFS.
+     - minor
+     - The noise budget uses the worst tone (-83 dBc). Not built yet: the model reports the lowest SNDR of four tones.
+     - pending (model)
+   * - 9
+     - The floor near -89 dBFS leaves the dynamic-range stretch about 1 dB short.
+     - minor
+     - None within this architecture short of the chopped first integrator. The stretch row stays as it is.
+     - pending (model)
+   * - 10
+     - The buffer's pole lowers the overshoot seen at the pad, so a plain two-pole map overstates the margin.
+     - minor
+     - Not built yet: the datasheet's map includes the buffer's pole at the same corner.
+     - pending (datasheet); testmode prints the overshoot at the integrator and at the pad
+   * - 11
+     - A ramp slower than the bias start-up gives a negative settle time, and a signed density error passes a one-sided limit.
+     - minor
+     - settle_us is max(0, last time outside the band less the ramp's end). The density error will be an absolute value.
+     - ``tests/test_transient.py``; pending (agreement)
+   * - 12
+     - A constant-gm reference also rests at zero current. If it stays there after a slow ramp, a band centred on the final value is centred on leakage, and settle_us reads 0.
+     - serious
+     - The band is centred on a copy of the bias block and its loads solved on a steady supply at the same corner, so a dead reference stays outside it to the end of the record.
+     - row ``bias_startup`` (startup at both ramps and every corner), ``tests/test_transient.py``
+   * - 13
+     - int1_hold gates ph1 switches, so its latch is transparent in ph2 and closes on the same clk edge that changes the controller's flip-flops. If it misses, period 9 samples Vt again.
+     - serious
+     - hold passes a latch transparent in ph1 and then one transparent in ph2, so it is never caught by a closing latch and acts one period after it is set. The controller (not built yet) issues it one period early, as the testmode bench does now.
+     - testmode (row ``testmode_step``, row ``control_retiming``)
+   * - 14
+     - When ph2d closes, the step on Cs1 feeds through Ci1 and the output first jumps the wrong way, so the two-pole overshoot map reads the margin low.
+     - minor
+     - Not built yet: the datasheet map will be derived from the switched-capacitor network with feedthrough, load and buffer pole, and checked against transients at known margins.
+     - pending (datasheet); testmode prints overshoot at the integrator and the pad beside stb1's margins
+   * - 15
+     - A reset that shorts Ci1 puts the virtual grounds at vcm, so the single transfer of the test frame runs at another input level.
+     - serious
+     - Reset ties the virtual grounds to vcmi and shorts the outputs together, and the cmfb holds them at vcm, so Ci1 keeps vcmi - vcm.
+     - rows ``testmode_input_common_mode`` and ``testmode_step``

@@ -1,0 +1,49 @@
+Design failures
+===============
+
+Each entry is a failure met while the blocks and benches were designed, with its cause and the fix. Figures name the bench and corner that showed them. All are schematic simulations.
+
+Amplifiers
+----------
+
+**No headroom for a pfet_01v8 input pair.** At vcmi = 0.6 V and 1.71 V the pair needs about 1.0 to 1.1 V of gate drive, so the tail left the saturation region at ss_cold. The input pair and the class-AB devices were moved to the lvt pfet.
+
+**Class-A second stage too hungry for slew.** A plain common-source second stage needs about 75 uA a side at tt to slew 20 V/us at ss_cold currents, which breaks OTA1's 250 uA. The second stage became a class-AB stage with a floating pair, idling at about 22 uA a side.
+
+**Common-mode gain margin of 8.4 dB.** The nulling zero (2.7 kohm with 2 pF, 29 MHz) flattened the common-mode loop gain above crossover. Rz was cut to 1.4 kohm and the cmc device lengthened to 4 um, which gives 24 dB (scratch loop bench, tt).
+
+**Top current sources near triode.** At L = 0.5 they sat at 0.25 V against a 0.20 V saturation voltage, which shifted cmc from cmref by 50 to 80 mV and dropped the ff_hot gain to 53 dB. They were lengthened to 1 um and widened, which only partly cured it.
+
+**Output common mode 60 mV low.** stb1 at tt read the first integrator's outputs at 0.834 V at the end of ph2 in a clocked run and at 0.839 V in the frozen copy, so the operating-point row failed at 51 mV. cmref is a replica of the cmc device alone and does not follow the real half circuit.
+
+**Slow common-mode start-up.** With 50 fF refresh against 100 fF sense capacitors, the switched-capacitor CMFB closes only a third of its error a period. settle1 at tt showed the output common mode still at 1.056 V four periods after an operating-point start at 1.8 V.
+
+Integrators
+-----------
+
+**Reset short lost to the amplifier.** Reset ties the virtual grounds to vcmi and shorts the two outputs together, so the OTA runs open-loop against the short. With a 2/4 um gate across the outputs and 1/2 um gates on the virtual grounds, the transfers that go on during reset built 0.45 V across the outputs in four periods (settle1, tt). The output short was widened to 20/40 um and the virtual-ground ties to 4/8 um, which leaves 36 mV.
+
+Bias
+----
+
+**Start-up held ss_cold in a low-current state.** The injection device ran from the pfet gate line to the nfet gate line. At ss_cold the running core has its nfet gate above its pfet gate, so with the injector on both nodes sat near 0.58 V and the outputs gave 0.85 uA. The injector now pulls the pfet gate line to vss.
+
+**Replica shifted the vcmi tap by 40 mV.** The replica's source and sink were half-width copies of the core units and did not carry matched currents. They became full-size copies.
+
+**Start-up branch kept drawing current.** With its gates on vss the pull-up drew 0.2 to 0.36 uA once running. Its gates moved to the nfet bias node, which cut this to 3 to 69 nA over the corners.
+
+Comparator and clock generator
+------------------------------
+
+**Hysteresis from the bit latch.** Driven directly from the StrongARM outputs, the NAND latch loaded them unequally as the stored bit changed, and a -1 mV input never flipped q. A two-inverter buffer on each side brought hysteresis below the 0.25 mV step of the test at every corner.
+
+**Non-overlap and window out of balance.** The first RC sizing (gap l = 100, lag l = 20) gave an ff_hot gap of 10.85 ns but only 218.7 ns of ss_cold window and 0.83 ns of ph1d lag at ff_hot. Gap l = 85 and lag l = 40 give 9.38 ns, at least 1.46 ns and 218.5 ns.
+
+Benches
+-------
+
+**Frozen network off its operating point.** With 1 Tohm bias paths the noise bench put the virtual grounds far from vcmi, because ngspice's junction gmin (1e-12 S) was as large as the bias conductance. The noise bench uses 10 Gohm, whose pole (about 4 Hz with Ci1) lies below the band.
+
+**Gigaohm resistors add noise.** A 1 Gohm resistor across Ci1 injects about 1.6 uV/rtHz at 100 Hz into the virtual ground. The frozen network's DC paths are noiseless conductances (G elements) instead.
+
+**Noise referred through the wrong gain.** Referred to the reference input of the frozen network, OTA noise was scaled by the continuous-time noise gain, about 3.2. In the switched-capacitor integrator a slow OTA input error enters with a gain of 1, like an offset, so the bench refers the output noise to the OTA's own input through the measured feedback factor.

@@ -1,0 +1,68 @@
+import numpy as np
+import pytest
+
+from analysis import MeasurementError, spectrum
+from model.loop import ideal_bits
+
+LENGTH, OSR = 65536, 128
+
+
+def tone_in_noise(amplitude, sigma, signal_bin=41, seed=7):
+    generator = np.random.default_rng(seed)
+    n = np.arange(LENGTH)
+    return amplitude * np.sin(2 * np.pi * signal_bin * n / LENGTH + 0.3) + generator.normal(0, sigma, LENGTH)
+
+
+def expected_db(amplitude, sigma, guard=2):
+    band = LENGTH // (2 * OSR)
+    noise_bins = band + 1 - guard - (2 * guard + 1)
+    return 10 * np.log10((amplitude ** 2 / 2) / (sigma ** 2 * noise_bins / (LENGTH / 2)))
+
+
+def test_sine_in_known_noise():
+    assert spectrum.sndr_db(tone_in_noise(0.5, 1e-3), 41, OSR) == pytest.approx(expected_db(0.5, 1e-3), abs=0.5)
+
+
+def test_double_amplitude_reads_six_db_more():
+    low = spectrum.sndr_db(tone_in_noise(0.25, 1e-3), 41, OSR)
+    high = spectrum.sndr_db(tone_in_noise(0.5, 1e-3), 41, OSR)
+    assert high - low == pytest.approx(6.02, abs=0.3)
+
+
+def test_bad_records_fail():
+    with pytest.raises(MeasurementError):
+        spectrum.sndr_db(np.ones(1000), 5, OSR)
+    record = tone_in_noise(0.5, 1e-3)
+    record[10] = np.nan
+    with pytest.raises(MeasurementError):
+        spectrum.sndr_db(record, 41, OSR)
+    with pytest.raises(MeasurementError):
+        spectrum.sndr_db(tone_in_noise(0.5, 1e-3), 300, OSR)
+    with pytest.raises(MeasurementError):
+        spectrum.bits_to_levels([0, 1, 0.5])
+
+
+def sine_bench_stimulus(phase=0.0, settle=128, length=4096, amplitude=0.5, tone_bin=5):
+    # the input is sampled as ph1d falls, 0.6 of a period after each period of the record begins
+    n = np.arange(settle + length)
+    return amplitude * np.sin(2 * np.pi * tone_bin * (n + 0.6) / length + phase)
+
+
+def ideal_sndr(stimulus, settle=128):
+    return spectrum.sndr_db(spectrum.bits_to_levels(ideal_bits(stimulus)[settle:]), 5, 128)
+
+
+def test_ideal_loop_on_the_sine_bench_sits_near_the_median():
+    # about 84 dB for the ideal loop at -6 dBFS, bin 5 of 4096
+    assert ideal_sndr(sine_bench_stimulus()) == pytest.approx(84, abs=2)
+
+
+def test_ideal_loop_spread_over_start_phases():
+    readings = [ideal_sndr(sine_bench_stimulus(phase)) for phase in np.linspace(0, 2 * np.pi, 60, endpoint=False)]
+    assert np.median(readings) == pytest.approx(84, abs=1)
+    assert min(readings) > 77
+
+
+def test_ideal_density_at_quarter_scale():
+    assert ideal_bits(np.full(512, 0.25)).mean() == pytest.approx(0.625, abs=0.005)
+    assert ideal_bits(np.full(512, -0.25)).mean() == pytest.approx(0.375, abs=0.005)

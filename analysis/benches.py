@@ -174,7 +174,7 @@ def startup(folder, deck_path):
 
 def testmode(folder, deck_path):
     values = deck.params(deck_path)
-    period, nreset, nhold, ramp = deck.need(values, "period", "nreset", "nhold", "tramp")
+    period, nframe, nhold, ramp = deck.need(values, "period", "nframe", "nhold", "tramp")
     supply = corner_value("vdd")
     waves = wrdata.read(folder / "frame.txt")
     time = wrdata.column(waves, "time")
@@ -182,8 +182,8 @@ def testmode(folder, deck_path):
     def wave(name):
         return wrdata.column(waves, f"v({name})")
 
-    start = (nreset + 8.6) * period
-    end = (nreset + 9 + nhold) * period
+    start = (nframe + 8.6) * period
+    end = (nframe + 9 + nhold) * period
     pad = wave("tp") - wave("tn")
     integrator = wave("xdut.y1p") - wave("xdut.y1n")
     show("overshoot_pct", transient.overshoot_pct(time, pad, start, end))
@@ -191,7 +191,7 @@ def testmode(folder, deck_path):
     show("step_mv", 1e3 * (np.interp(end, time, integrator) - np.interp(start, time, integrator)))
 
     # input common mode at the end of the step's ph2 against vcmi
-    transfer_end = (nreset + 9) * period
+    transfer_end = (nframe + 9) * period
     common = (wave("xdut.vg1p") + wave("xdut.vg1n")) / 2 - wave("xdut.vcmi")
     show("vg_cm_error_mv", 1e3 * np.interp(transfer_end, time, common))
 

@@ -22,8 +22,8 @@ Vrst rstraw 0 pwl(0 {vdd} {nreset*period+period/10+2n} {vdd} {nreset*period+peri
 Xrstbuf rstraw 0 0 vddb vddb rst sky130_fd_sc_hd__buf_2
 Xint1rstbuf int1rstraw 0 0 vddb vddb int1_rst sky130_fd_sc_hd__buf_2
 
-* bitstream into a kit flip-flop
-Xbsff clk bs 0 0 vddb vddb bsq sky130_fd_sc_hd__dfxtp_1
+* bitstream into the decimator, whose input is about a kit inverter's gate
+Xbsload bs 0 0 vddb vddb bsload sky130_fd_sc_hd__inv_1
 
 Xdut vdd 0 inp inn vrefp vrefn vcm clk rst int1_rst int1_hold dac1_mid buf_en bs tp tn modulator
 

@@ -10,11 +10,16 @@ TEMPLATE = '''* stb{n}: {which} integrator's loop gain by Middlebrook double inj
 .include frozen.spice
 
 .param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5
-.param period=488.28125n tramp=2u nreset=4 nclocked=16 sample={sample}
-.param phase2={phase2} rbig=1g
+.param period=488.28125n tramp=2u nreset=16 nclocked=16 sample={sample}
+* The bias paths put a pole near 400 Hz on 4 pF, over four decades under crossover. A gigaohm
+* would turn the input pair's few pA of gate leakage into millivolts at the virtual grounds.
+.param phase2={phase2} rbig=100meg
 .param step1={step1} step2={step2} stepdm=4m stepcm=4m tdm=1u tcm=4u
 
 * clocked modulator at zero input, for the operating point of the frozen copy
+* Reset is held for ten periods past the supply ramp and the bias start-up (3 us at ss_cold).
+* The switched-capacitor CMFB needs them to bring the shorted outputs to vcm. Ci then leaves
+* reset holding vcmi - vcm, and the virtual grounds need not relax over tens of periods.
 * its last sample falls at the end of the {phase} of its last period
 Vsp sp 0 {{vcm}}
 Vsn sn 0 {{vcm}}
@@ -81,10 +86,10 @@ wrdata cm_i_{tag}.txt ti
 
 def deck(stage):
     which, phase, phase2, other = {1: ("first", "ph2", 1, 0), 2: ("second", "ph1", 0, 1)}[stage]
-    sweeps = SWEEP.format(n=stage, label="integration phase, 1 Gohm", setup="", tag="main")
-    sweeps += SWEEP.format(n=stage, label="integration phase, 10 Gohm", setup="alterparam rbig=10g\nreset\n", tag="big")
-    sweeps += SWEEP.format(n=stage, label="hold phase, 1 Gohm, for information",
-                           setup=f"alterparam rbig=1g\nalterparam phase2={other}\nreset\n", tag="hold")
+    sweeps = SWEEP.format(n=stage, label="integration phase, 100 Mohm", setup="", tag="main")
+    sweeps += SWEEP.format(n=stage, label="integration phase, 1 Gohm", setup="alterparam rbig=1g\nreset\n", tag="big")
+    sweeps += SWEEP.format(n=stage, label="hold phase, 100 Mohm, for information",
+                           setup=f"alterparam rbig=100meg\nalterparam phase2={other}\nreset\n", tag="hold")
     # clock edges fall a tenth of a period after each multiple, so ph2 ends just after k periods
     # and ph1 just after k + 0.6 periods
     sample = {1: 0, 2: 0.55}[stage]

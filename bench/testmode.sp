@@ -3,23 +3,26 @@
 .include harness.spice
 
 .param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5
-.param period=488.28125n tramp=2u nreset=2 nhold=4
+.param period=488.28125n tramp=2u nreset=8 nframe=24 nhold=4
 .param vt=0.2
 
 * tester's DC input
 Vsp sp 0 {vcm+vt/2}
 Vsn sn 0 {vcm-vt/2}
 
-* frame from period nreset: reset 8 periods, sample in period 8 with the DAC at vcm, then hold
+* The modulator converts from nreset to nframe, as it does before a tester enters test mode,
+* so that the CMFB has settled when the frame begins.
+* frame from period nframe: reset 8 periods, sample in period 8 with the DAC at vcm, then hold
 * hold is issued one period early because its retiming delays it by a period
-Vint1rst int1rstraw 0 pwl(0 {vdd} {(nreset+8)*period+period/10+2n} {vdd} {(nreset+8)*period+period/10+3n} 0)
-Vhold holdraw 0 pwl(0 0 {(nreset+8)*period+period/10+2n} 0 {(nreset+8)*period+period/10+3n} {vdd})
-Vmid midraw 0 pwl(0 0 {(nreset+8)*period+period/10+2n} 0 {(nreset+8)*period+period/10+3n} {vdd})
+Vint1rst int1rstraw 0 pwl(0 0 {nframe*period+period/10+2n} 0 {nframe*period+period/10+3n} {vdd}
++ {(nframe+8)*period+period/10+2n} {vdd} {(nframe+8)*period+period/10+3n} 0)
+Vhold holdraw 0 pwl(0 0 {(nframe+8)*period+period/10+2n} 0 {(nframe+8)*period+period/10+3n} {vdd})
+Vmid midraw 0 pwl(0 0 {(nframe+8)*period+period/10+2n} 0 {(nframe+8)*period+period/10+3n} {vdd})
 Xholdbuf holdraw 0 0 vddb vddb int1_hold sky130_fd_sc_hd__buf_2
 Xmidbuf midraw 0 0 vddb vddb dac1_mid sky130_fd_sc_hd__buf_2
 Vbufen buf_en 0 {vdd}
 
-.tran {period} {(nreset+9+nhold)*period} 0 {period/20}
+.tran {period} {(nframe+9+nhold)*period} 0 {period/20}
 
 .control
 set wr_singlescale

@@ -1,5 +1,19 @@
 * Clock generator: phases, comparator strobe, DAC selects and control retiming
 
+* Static transmission-gate latch, transparent while g is high. It runs on the phase lines
+* and gives both polarities, where a kit latch takes 18 devices and still needs an inverter.
+.subckt clockgen_latch d g gb q qb vdd vss
+XMin d g x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMip d gb x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMan qb x vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88   $ inv_1 strength for the switch gates
+XMap qb x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbn q qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMbp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfn q gb x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMfp q g x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cw x vss 1f
+.ends clockgen_latch
+
 .subckt clockgen vdd vss clk rst int1_rst int1_hold dac1_mid buf_en q qb ph1 ph1b ph1d ph1db
 + ph2 ph2b ph2d ph2db strobe rst1 rst1b rst2 rst2b hold holdb sel1h sel1hb sel1l sel1lb
 + sel1m sel1mb sel2h sel2hb sel2l sel2lb bufen bufenb bs
@@ -76,15 +90,11 @@ Xsel2l sel2lb vss vss vdd vdd sel2l sky130_fd_sc_hd__inv_1
 * control retiming
 * int1_hold passes a phi1 latch before the phi2 latch. The controls change just
 * after clk rises, at the closing edge of phi2, and a lone phi2 latch would race it.
-Xrst1 int1_rst ph1 vss vss vdd vdd rst1 sky130_fd_sc_hd__dlxtp_1
-Xrst1b rst1 vss vss vdd vdd rst1b sky130_fd_sc_hd__inv_1
-Xmid dac1_mid ph1 vss vss vdd vdd mid sky130_fd_sc_hd__dlxtp_1
-Xmidb mid vss vss vdd vdd midb sky130_fd_sc_hd__inv_1
-Xhold1 int1_hold ph1 vss vss vdd vdd hold1 sky130_fd_sc_hd__dlxtp_1
-Xhold hold1 ph2 vss vss vdd vdd hold sky130_fd_sc_hd__dlxtp_1
-Xholdb hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1
-Xrst2 rst ph2 vss vss vdd vdd rst2 sky130_fd_sc_hd__dlxtp_1
-Xrst2b rst2 vss vss vdd vdd rst2b sky130_fd_sc_hd__inv_1
+Xrst1 int1_rst ph1 ph1b rst1 rst1b vdd vss clockgen_latch
+Xmid dac1_mid ph1 ph1b mid midb vdd vss clockgen_latch
+Xhold1 int1_hold ph1 ph1b hold1 hold1b vdd vss clockgen_latch
+Xhold hold1 ph2 ph2b hold holdb vdd vss clockgen_latch
+Xrst2 rst ph2 ph2b rst2 rst2b vdd vss clockgen_latch
 
 * buffer enable
 Xbufenb buf_en vss vss vdd vdd bufenb sky130_fd_sc_hd__inv_1

@@ -3,12 +3,12 @@
 .subckt cmfb vdd vss outp outn cmc cmref vcm ph1 ph1b ph2 ph2b
 
 * sense capacitors
-XCS1 outp cmc sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 100 fF, with the refresh pair under 0.2 pF on each output
+XCS1 outp cmc sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 100 fF, with its refresh capacitor 0.2 pF on each output
 XCS2 outn cmc sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * refresh capacitors
-XCR1 rtp rbp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   $ 50 fF
-XCR2 rtn rbn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCR1 rtp rbp sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ equal to the sense capacitor, so that a start-up error halves every period
+XCR2 rtn rbn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * charge to vcm and cmref in ph1
 XN1 rtp ph1 vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

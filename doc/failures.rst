@@ -14,9 +14,18 @@ Amplifiers
 
 **Top current sources near triode.** At L = 0.5 they sat at 0.25 V against a 0.20 V saturation voltage, which shifted cmc from cmref by 50 to 80 mV and dropped the ff_hot gain to 53 dB. They were lengthened to 1 um and widened, which only partly cured it.
 
-**Output common mode 60 mV low.** stb1 at tt read the first integrator's outputs at 0.834 V at the end of ph2 in a clocked run and at 0.839 V in the frozen copy, so the operating-point row failed at 51 mV. cmref is a replica of the cmc device alone and does not follow the real half circuit.
+**Output common mode 60 mV low.** stb1 at tt read the first integrator's outputs at 0.834 V at the end of ph2 in a clocked run and at 0.839 V in the frozen copy. The switched-capacitor CMFB sets the output common mode to vcm plus the difference between the balanced cmc and cmref, one for one, and cmref came from a replica that carried 5.8 uA where half the balanced 9.9 uA was needed. A DC solve of OTA1 with its output common mode held at vcm gives that difference directly, and XMR0 was trimmed with it to -4, -8 and +7 mV at tt, ss_cold and ff_hot. The replica's drain sits 0.4 V above the cmc device's drain, so the spread over the corners remains.
 
-**Slow common-mode start-up.** With 50 fF refresh against 100 fF sense capacitors, the switched-capacitor CMFB closes only a third of its error a period. settle1 at tt showed the output common mode still at 1.056 V four periods after an operating-point start at 1.8 V.
+**Slow common-mode start-up.** With 50 fF refresh against 100 fF sense capacitors, the switched-capacitor CMFB closes only a third of its error a period. settle1 at tt showed the output common mode still at 1.056 V four periods after an operating-point start at 1.8 V. The refresh capacitors now equal the sense capacitors, so the error halves every period.
+
+**Flicker noise 3.4 times its budget.** noise1 at tt gave 21.7 uV of flicker noise from 30 Hz to 8 kHz against 6.3 uV, with the fold sinks (XM3, XM4, 15.4/2 um, 31 um2 each) as the largest source, then the top sources (XM9, XM10) and the input pair. The attempts are listed below, all on noise1 at tt.
+
+1. Sinks and every nfet on the ibias line lengthened from 2 to 10 um at the same W/L (XM3 and XM4 77/10 um, 770 um2 each). Flicker fell to 8.6 uV, with the top sources now the largest part (1.4 of 2.3 pV2/Hz at 30 Hz at the output) and the input pair alone worth 4.6 uV. settle1 and both margins still pass at ss_cold. This is the design as it stands.
+2. Top sources and their diode lengthened from 1 to 2 um at the same W/L (XM9 and XM10 104/2 um). Flicker fell to 7.05 uV, but the gate capacitance on vbpc moved its pole under the common-mode crossover and stb1 read 44 degrees of common-mode margin at ff_hot. The change was taken back.
+
+The input pair (60/1 um lvt pfets, about 0.34 pF of gate each against the 0.4 pF virtual-ground budget) leaves 4.3 uV for everything else. The top sources cannot grow without slowing the common-mode loop, and they have no headroom for degeneration under the lvt output gate. Reaching 6.3 uV needs the top sources split into a fixed long device and a small controlled one with a replica that follows the split, or the chopped first integrator. ``ota1_flicker_noise`` stays on the open list at 8.6 uV.
+
+**Transmission gates near 50 kohm at ss_cold.** stb1 at ss_cold read the clocked virtual grounds 45 mV under vcmi. The bottom plates of Cs1 were still 0.1 V from the input at the end of ph1, because a standard 4/8 um gate at mid-rail is 50 kohm at 1.71 V and -40 C (1.8 kohm at tt), and the input path holds two in series. Every integrator switch now uses lvt devices, 2.0 kohm there. settle1 at ss_cold went from 108 to 78 ns.
 
 Integrators
 -----------
@@ -45,5 +54,9 @@ Benches
 **Frozen network off its operating point.** With 1 Tohm bias paths the noise bench put the virtual grounds far from vcmi, because ngspice's junction gmin (1e-12 S) was as large as the bias conductance. The noise bench uses 10 Gohm, whose pole (about 4 Hz with Ci1) lies below the band.
 
 **Gigaohm resistors add noise.** A 1 Gohm resistor across Ci1 injects about 1.6 uV/rtHz at 100 Hz into the virtual ground. The frozen network's DC paths are noiseless conductances (G elements) instead.
+
+**Reset released before the supply was up.** The stability decks released reset after four periods, before the end of the 2 us ramp and before the bias had started at ss_cold. The CMFB had not brought the shorted outputs to vcm, so Ci1 left reset with the wrong charge and the virtual grounds relaxed back over tens of periods. The decks now hold reset for sixteen periods. In the same way the test-mode frame began two periods after power-up, and its virtual grounds read 17 mV off vcmi in the measured transfer. The testmode bench now lets the modulator convert for sixteen periods before the frame, as a tester does.
+
+**Gate leakage through the bias paths.** With 1 Gohm paths the frozen virtual grounds of stb1 sat 2.6 mV above the value the paths set, from a few pA of input-pair gate current. The paths are 100 Mohm (a 400 Hz pole on 4 pF), and 1 Gohm is the second value for the margin shift.
 
 **Noise referred through the wrong gain.** Referred to the reference input of the frozen network, OTA noise was scaled by the continuous-time noise gain, about 3.2. In the switched-capacitor integrator a slow OTA input error enters with a gain of 1, like an offset, so the bench refers the output noise to the OTA's own input through the measured feedback factor.

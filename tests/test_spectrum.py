@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from analysis import MeasurementError, spectrum
+from analysis import MeasurementError, deck, spectrum
 from model.loop import ideal_bits
 
 LENGTH, OSR = 65536, 128
@@ -42,14 +44,20 @@ def test_bad_records_fail():
         spectrum.bits_to_levels([0, 1, 0.5])
 
 
-def sine_bench_stimulus(phase=0.0, settle=128, length=4096, amplitude=0.5, tone_bin=5):
+SINE = deck.params(Path(__file__).resolve().parent.parent / "bench" / "sine.sp")
+
+
+def sine_bench_stimulus(phase=0.0):
     # the input is sampled as ph1d falls, 0.6 of a period after each period of the record begins
+    settle, length, tone = int(SINE["nsettle"]), int(SINE["nrecord"]), SINE["tonebin"]
+    amplitude = SINE["amplitude"] / (SINE["vrefp"] - SINE["vrefn"])
     n = np.arange(settle + length)
-    return amplitude * np.sin(2 * np.pi * tone_bin * (n + 0.6) / length + phase)
+    return amplitude * np.sin(2 * np.pi * tone * (n + 0.6) / length + phase)
 
 
-def ideal_sndr(stimulus, settle=128):
-    return spectrum.sndr_db(spectrum.bits_to_levels(ideal_bits(stimulus)[settle:]), 5, 128)
+def ideal_sndr(stimulus):
+    settle = int(SINE["nsettle"])
+    return spectrum.sndr_db(spectrum.bits_to_levels(ideal_bits(stimulus)[settle:]), int(SINE["tonebin"]), OSR)
 
 
 def test_ideal_loop_on_the_sine_bench_sits_near_the_median():

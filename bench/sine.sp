@@ -14,11 +14,12 @@ Vhold int1_hold 0 0
 Vmid dac1_mid 0 0
 Vbufen buf_en 0 0
 
-* Speed for the long whole-circuit records: KLU for the sparse solve, device bypass for the
-* blocks that sit still between edges, a current tolerance of 100 pA (0.05 uV on 2 pF over
-* 1 ns), and a wider truncation tolerance that sets the step size only; the charge each phase
-* leaves on the capacitors does not depend on the path taken to it.
-.options klu bypass=1 abstol=1e-10 trtol=25
+* Integration and speed for the long whole-circuit records: Gear integration, because the
+* trapezoidal rule rang on the comparator's regenerating nodes and flipped a fully regenerated
+* latch within one step (about one decision in five at tt, and still with a tighter truncation
+* tolerance); KLU for the sparse solve; device bypass for the blocks that sit still between
+* edges. Default tolerances otherwise.
+.options klu method=gear bypass=1
 
 .tran {period} {(nreset+nsettle+nrecord+1)*period} 0 {period/20}
 

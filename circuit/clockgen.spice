@@ -63,9 +63,14 @@ XRg2 ph2d gap2 vss sky130_fd_pr__res_high_po w=0.35 l=85
 XCg2 gap2 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * comparator strobe
-* High once both ph1 and ph1d are low, and low again as soon as ph1 rises, so the
-* bit moves only after the second DAC switch has opened.
-Xstrobe ph1 ph1d vss vss vdd vdd strobe sky130_fd_sc_hd__nor2_1
+* A pulse from ph1d falling until an RC copy of ph1db has risen (1.5 to 3.7 ns over the
+* corners, longest where the comparator is slowest), and only while clk is low, so never
+* in the other gap. The bit latch holds the decision from then on, and the StrongARM is
+* back in precharge, with no regenerated state, before the gap's end and every later edge.
+XRs ph1db s1 vss sky130_fd_pr__res_high_po w=0.35 l=40   $ the bottom-plate lag's RC
+XCs s1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xsbn s1 vss vss vdd vdd sbn sky130_fd_sc_hd__inv_1
+Xstrobe clk ph1d sbn vss vss vdd vdd strobe sky130_fd_sc_hd__nor3b_1
 
 * bit, cleared by rst
 * Only qb is used, so q carries its wiring alone.
@@ -119,5 +124,6 @@ Cw15 mid vss 2f
 Cw16 midb vss 2f
 Cw17 hold1 vss 1f
 Cw18 bs vss 5f
+Cw19 sbn vss 1f
 
 .ends clockgen

@@ -35,7 +35,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - 5
      - Whole-circuit transients cost 0.3 to 0.7 s of one core a period, so the planned records exceed the CPU budget.
      - serious
-     - The cost of a period was measured on the netlist that CI runs and the records were sized from it. Only measured nodes are saved and the clock generator keeps few gates.
+     - The cost of a period was measured on the netlist that CI runs (0.57 s of one core at tt with Gear integration, KLU and device bypass) and the records were sized from it: the sine bench's 4233 periods took 40 minutes. Only measured nodes are saved and the clock generator keeps few gates.
      - the timing run recorded in the README
    * - 6
      - The controller's flip-flops change on clk rising, in the tail of ph2, so dac1_mid can fall while the top-plate switch is still closed.

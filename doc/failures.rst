@@ -16,6 +16,8 @@ Amplifiers
 
 **Output common mode 60 mV low.** stb1 at tt read the first integrator's outputs at 0.834 V at the end of ph2 in a clocked run and at 0.839 V in the frozen copy. The switched-capacitor CMFB sets the output common mode to vcm plus the difference between the balanced cmc and cmref, one for one, and cmref came from a replica that carried 5.8 uA where half the balanced 9.9 uA was needed. A DC solve of OTA1 with its output common mode held at vcm gives that difference directly, and XMR0 was trimmed with it to -4, -8 and +7 mV at tt, ss_cold and ff_hot. The replica's drain sits 0.4 V above the cmc device's drain, so the spread over the corners remains.
 
+**Output common mode off vcm by up to 20 mV over the corners.** stb1 and stb2 read their frozen outputs at vcm -3.5, -7.6 and +7.2 mV (OTA1) and -3.2, +13.3 and -19.4 mV (OTA2) at tt, ss_cold and ff_hot, and in the clocked run the virtual grounds stay near vcmi while the frozen copy moves them with the output. The rows ``stb1_operating_point`` and ``stb2_operating_point`` read up to 8.6 and 14.3 mV against 5. The cause is the replica that sets cmref: it copies the unit current of the pfet mirror, while the cmc device carries the difference between an nfet sink and half the pfet tail, mirrored through XMPD into XM9. A DC solve at ff_hot (scratch copy of stb1) gave XM9 45.8 uA at a drain-source voltage of 0.27 V against XMPD's 14.1 uA at 1.07 V, 7.5% under the width ratio, and the cmc device at 0.82 V against the replica's 1.10 V. Attempt 1, not kept: a copy of the cascode XM7 under XMPD, so that XMPD sees XM9's drain voltage, moved cmc - cmref by about -10 mV at every corner and narrowed its spread only from 15 to 13 mV (OTA1) and from 33 to 31 mV (OTA2). The spread follows the nfet-to-pfet mirror ratio, so the next attempt is a replica of the half circuit (sink, half tail, top source and their cascodes) that generates cmref from the fold difference itself. Both rows stay on the open list.
+
 **Slow common-mode start-up.** With 50 fF refresh against 100 fF sense capacitors, the switched-capacitor CMFB closes only a third of its error a period. settle1 at tt showed the output common mode still at 1.056 V four periods after an operating-point start at 1.8 V. The refresh capacitors now equal the sense capacitors, so the error halves every period.
 
 **Flicker noise 3.4 times its budget.** noise1 at tt gave 21.7 uV of flicker noise from 30 Hz to 8 kHz against 6.3 uV, with the fold sinks (XM3, XM4, 15.4/2 um, 31 um2 each) as the largest source, then the top sources (XM9, XM10) and the input pair. The attempts are listed below, all on noise1 at tt.
@@ -32,6 +34,8 @@ Integrators
 
 **Reset short lost to the amplifier.** Reset ties the virtual grounds to vcmi and shorts the two outputs together, so the OTA runs open-loop against the short. With a 2/4 um gate across the outputs and 1/2 um gates on the virtual grounds, the transfers that go on during reset built 0.45 V across the outputs in four periods (settle1, tt). The output short was widened to 20/40 um and the virtual-ground ties to 4/8 um, which leaves 36 mV.
 
+**Charge lost in two first-integrator transfers at ss_cold (open).** In a 200-period run with the sine bench's input at ss_cold (scratch copy of the sine deck), two of 196 transfers left the first integrator 0.58 and 0.77 V from its difference equation. The one examined follows the feedthrough at ph2d closing, which took one output to 0.25 V at the 1.71 V supply while the states were inside their ideal range. Not analysed further yet; the dc density at ss_cold is 0.625.
+
 Bias
 ----
 
@@ -45,6 +49,15 @@ Comparator and clock generator
 ------------------------------
 
 **Hysteresis from the bit latch.** Driven directly from the StrongARM outputs, the NAND latch loaded them unequally as the stored bit changed, and a -1 mV input never flipped q. A two-inverter buffer on each side brought hysteresis below the 0.25 mV step of the test at every corner.
+
+**Comparator decisions lost at the clock edges.** The first whole-circuit sine runs at tt read 46.5 dB (trapezoidal integration) and 56.3 dB (Gear), against 76. A 68-period run at a DC input of 0.1 V (tt, scratch copy of the sine deck) compared each period's integrator states with the loop's difference equations. The first integrator followed them to 0.1 mV, but in some periods the second integrator's DAC had used the other bit. The strobe then stayed high from ph1d falling until ph1 rose, so the regenerated StrongARM sat through the busy edges of the clock generator, and at such an edge the simulated latch swapped sides within one time step, with the strobe unchanged, and the bit latch followed. A swap after the first DAC had used the bit gave the two integrators different bits, an unshaped error that raised the in-band floor to about -62 dB a bin. The comparator alone, with a static ±77 mV input, decided correctly every period. The attempts, each on the scratch runs at tt:
+
+1. Gear integration in place of the trapezoidal rule, whose ringing also regenerated the latch the wrong way for inputs of 30 to 50 mV: 4 periods of 58 still used a swapped bit (0.72 s a period without device bypass, 2 of 58 and 0.53 s with it).
+2. A charge tolerance of 1e-16 with Gear and bypass: no swapped bit in 58 periods, at 2.3 times the time, and swaps again once the strobe changed.
+3. Strobe high only in the gap between ph1d falling and ph2 rising (clk low): every swap came before any DAC used the bit, so the loop stayed consistent, but the swaps, now at the end of the gap, still turned 5 of 60 decisions with Gear; with the trapezoidal rule and the sine bench's input the states grew to twice their ideal range, and a full sine run read 71.1 dB.
+4. The design as it stands: the strobe is a pulse from ph1d falling until an RC copy of ph1db rises (1.4 ns at tt, 1.9 ns at ss_cold), after which the bit latch holds the decision and the StrongARM is back in precharge, a state with one solution, before any later edge. A 200-period run with the sine bench's input and Gear integration decided 1 of 197 periods against the sign of y2 (at -8 mV) at tt and none at ss_cold or ff_hot, with the second integrator within 4 mV of its difference equation.
+
+The dc and sine benches use Gear integration with KLU and device bypass.
 
 **Non-overlap and window out of balance.** The first RC sizing (gap l = 100, lag l = 20) gave an ff_hot gap of 10.85 ns but only 218.7 ns of ss_cold window and 0.83 ns of ph1d lag at ff_hot. Gap l = 85 and lag l = 40 give 9.38 ns, at least 1.46 ns and 218.5 ns.
 

@@ -41,9 +41,41 @@ The first integrator samples the input on 2 pF capacitors (Cs1, cap_mim_m3_1) in
 
 ## Results
 
-Schematic figures from the blocks as simulated by `signoff`. Each row names the run that made it.
+All figures below come from schematic simulations (no layout is drawn yet), made by `signoff sim signoff/modulator.toml BENCH --corner CORNER` on 2026-12-25 with the sources of this commit. A dash means the row is judged at tt only. Rows that miss are on `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| function_tt | SNDR at -6 dBFS, 4096 samples (dB) | ≥ 76 | 85.5 | – | – | sine |
+| function | bit density at 0.25 FS | 0.615 to 0.635 | 0.625 | 0.625 | 0.625 | dc |
+| power | total power (mW) | ≤ 1.0 | 0.678 | (0.444) | (1.004) | dc |
+| offset | input offset, mean ± 3 sigma of 30 samples (mV) | ±12 | -6.33 to +6.13 | – | – | offset1 |
+| phase_margin_dm | first integrator, differential (deg) | ≥ 55 | 65.8 | 68.6 | 63.3 | stb1 |
+| phase_margin_cm | first integrator, common mode (deg) | ≥ 55 | 72.6 | 74.7 | 71.2 | stb1 |
+| gain_margin_dm | first integrator, differential (dB) | ≥ 10 | 21.6 | 21.2 | 18.8 | stb1 |
+| gain_margin_cm | first integrator, common mode (dB) | ≥ 10 | 28.1 | 26.3 | 30.9 | stb1 |
+| stb1_operating_point | frozen against clocked common modes (mV) | ≤ 5 | 3.62 | **7.25** | **6.93** | stb1 |
+| settling | 0.05% of the clocked step (ns) | ≤ 200 | 69.9 | 77.2 | 67.2 | settle1 |
+| test_overshoot (stretch) | pad overshoot of the test step (%) | ≤ 12 | 5.64 | 3.52 | 9.25 | testmode |
+| phase_margin_dm_2 | second integrator, differential (deg) | ≥ 55 | 74.6 | 85.7 | 71.5 | stb2 |
+| phase_margin_cm_2 | second integrator, common mode (deg) | ≥ 55 | 75.4 | 80.4 | 72.1 | stb2 |
+| gain_margin_dm_2 | second integrator, differential (dB) | ≥ 10 | 21.8 | 18.2 | 22.6 | stb2 |
+| gain_margin_cm_2 | second integrator, common mode (dB) | ≥ 10 | 26.0 | 22.3 | 30.0 | stb2 |
+| stb2_operating_point | frozen against clocked common modes (mV) | ≤ 5 | **5.48** | **11.5** | **14.6** | stb2 |
+| bias_startup | settle_us after a 2 us ramp / 200 us ramp | 0 to 20 | 0.60 / 0 | 0.95 / 0 | 0.31 / 0 | startup |
+| bias_running_current | ib1 of the steady copy (uA) | 5 to 20 | 9.87 | 6.92 | 13.7 | startup |
+| ota1_thermal_noise | 30 Hz to 8 kHz, input-referred (uV rms) | ≤ 6.3 | 1.75 | – | – | noise1 |
+| ota1_flicker_noise | 30 Hz to 8 kHz, input-referred (uV rms) | ≤ 6.3 | **8.59** | – | – | noise1 |
+| testmode_step | test step at the integrator (mV) | 90 to 110 | 100.0 | 100.1 | 99.7 | testmode |
+| testmode_input_common_mode | virtual grounds against vcmi in the step (mV) | ±10 | 0.77 | 0.14 | 0.47 | testmode |
+| control_retiming | retimed edges inside a phase they gate | 0 | 0 | 0 | 0 | testmode |
+
+Power is judged at tt only; the other corners are shown in brackets. The margin shifts from 0.1 to 1 Gohm of bias resistance are below 0.05 degrees in every case (rows `stb1_phase_shift_*`, `stb2_phase_shift_*`). The hold-phase (ph1) margins of the first integrator are 69.8, 71.8 and 65.8 degrees differential at tt, ss_cold and ff_hot, for information.
+
+The behavioural-model rows (sndr, dynamic_range, model_agreement) and the controller's rows wait for those parts and are on `signoff/pending`.
+
+### Cost of a period
+
+A whole-circuit period at tt costs 0.54 to 0.57 s of one core on the netlist that CI runs (about 390 MOSFETs; Gear integration, KLU and device bypass, as in the dc and sine decks). A 209-period copy of the sine deck took 112 s, and the sine bench itself, 4233 periods, took 39 min 57 s of one core (2397 s, 0.566 s a period) with up to seven other runs on the machine. The records were sized from this: the sine run stays under 45 minutes, and the dc bench's 521 periods take about 10 minutes a corner.
 
 ## Using it
 

@@ -71,7 +71,7 @@ All figures below come from schematic simulations (no layout is drawn yet), made
 
 Power is judged at tt only; the other corners are shown in brackets. The margin shifts from 0.1 to 1 Gohm of bias resistance are below 0.05 degrees in every case (rows `stb1_phase_shift_*`, `stb2_phase_shift_*`). The hold-phase (ph1) margins of the first integrator are 69.8, 71.8 and 65.8 degrees differential at tt, ss_cold and ff_hot, for information.
 
-The behavioural-model rows (sndr, dynamic_range, model_agreement) and the controller's rows wait for those parts and are on `signoff/pending`.
+The behavioural-model rows (sndr, model_agreement, and the dynamic_range stretch row) and the controller's rows wait for those parts; `signoff/pending` lists them.
 
 ### Cost of a period
 

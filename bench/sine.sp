@@ -15,10 +15,9 @@ Vmid dac1_mid 0 0
 Vbufen buf_en 0 0
 
 * Integration and speed for the long whole-circuit records: Gear integration, because the
-* trapezoidal rule rang on the comparator's regenerating nodes and flipped a fully regenerated
-* latch within one step (about one decision in five at tt, and still with a tighter truncation
-* tolerance); KLU for the sparse solve; device bypass for the blocks that sit still between
-* edges. Default tolerances otherwise.
+* trapezoidal rule rings on the comparator's regenerating nodes and resolved inputs of 30 to
+* 50 mV the wrong way (about one decision in 25 at tt); KLU for the sparse solve; device bypass
+* for the blocks that sit still between edges. Default tolerances otherwise.
 .options klu method=gear bypass=1
 
 .tran {period} {(nreset+nsettle+nrecord+1)*period} 0 {period/20}

@@ -63,9 +63,9 @@ XRg2 ph2d gap2 vss sky130_fd_pr__res_high_po w=0.35 l=85
 XCg2 gap2 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * comparator strobe
-* A pulse from ph1d falling until an RC copy of ph1db has risen (1.5 to 3.7 ns over the
-* corners, longest where the comparator is slowest), and only while clk is low, so never
-* in the other gap. The bit latch holds the decision from then on, and the StrongARM is
+* A pulse from ph1d falling until an RC copy of ph1db has risen (1.1, 1.4 and 1.9 ns at
+* ff_hot, tt and ss_cold, longest where the comparator is slowest), and only while clk is
+* low, so never in the other gap. The bit latch holds the decision from then on, and the StrongARM is
 * back in precharge, with no regenerated state, before the gap's end and every later edge.
 XRs ph1db s1 vss sky130_fd_pr__res_high_po w=0.35 l=40   $ the bottom-plate lag's RC
 XCs s1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5

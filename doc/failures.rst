@@ -55,7 +55,7 @@ Comparator and clock generator
 1. Gear integration in place of the trapezoidal rule, whose ringing also regenerated the latch the wrong way for inputs of 30 to 50 mV: 4 periods of 58 still used a swapped bit (0.72 s a period without device bypass, 2 of 58 and 0.53 s with it).
 2. A charge tolerance of 1e-16 with Gear and bypass: no swapped bit in 58 periods, at 2.3 times the time, and swaps again once the strobe changed.
 3. Strobe high only in the gap between ph1d falling and ph2 rising (clk low): every swap came before any DAC used the bit, so the loop stayed consistent, but the swaps, now at the end of the gap, still turned 5 of 60 decisions with Gear; with the trapezoidal rule and the sine bench's input the states grew to twice their ideal range, and a full sine run read 71.1 dB.
-4. The design as it stands: the strobe is a pulse from ph1d falling until an RC copy of ph1db rises (1.4 ns at tt, 1.9 ns at ss_cold), after which the bit latch holds the decision and the StrongARM is back in precharge, a state with one solution, before any later edge. A 200-period run with the sine bench's input and Gear integration decided 1 of 197 periods against the sign of y2 (at -8 mV) at tt and none at ss_cold or ff_hot, with the second integrator within 4 mV of its difference equation.
+4. The design as it stands: the strobe is a pulse from ph1d falling until an RC copy of ph1db rises (1.1, 1.4 and 1.9 ns at ff_hot, tt and ss_cold), after which the bit latch holds the decision and the StrongARM is back in precharge, a state with one solution, before any later edge. A 200-period run with the sine bench's input and Gear integration decided 1 of 197 periods against the sign of y2 (at -8 mV) at tt and none at ss_cold or ff_hot, with the second integrator within 4 mV of its difference equation.
 
 The dc and sine benches use Gear integration with KLU and device bypass.
 

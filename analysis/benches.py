@@ -7,7 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError, deck, digital, margins, noise, spectrum, transient, wrdata
+from model.loop import A1, A2, B2
+
+from . import MeasurementError, deck, digital, margins, noise, spectrum, states, transient, wrdata
 
 BREAK_FSTOP = 10e9
 BAND_LOW, BAND_HIGH = 30.0, 8e3
@@ -206,6 +208,29 @@ def testmode(folder, deck_path):
     show("control_edges_in_phase", violations)
 
 
+def loop(folder, deck_path):
+    supply = corner_value("vdd")
+    reference = corner_value("vrefp") - corner_value("vrefn")
+    data = wrdata.read(folder / "loop.txt")
+    time = wrdata.column(data, "time")
+    names = {"bs": "bs", "inp": "inp", "inn": "inn"}
+    names.update({name: f"xdut.{name}" for name in ("ph1", "ph2", "rst1", "rst2", "sel1h", "sel1l", "sel1m",
+                                                       "sel2h", "sel2l", "y1p", "y1n", "y2p", "y2n")})
+    waves = {short: wrdata.column(data, f"v({name})") for short, name in names.items()}
+
+    found = states.periods(time, waves, supply)
+    show("dac_mismatches", states.dac_mismatches(time, waves, supply, found))
+    first, second, wrong, checked = states.state_errors(time, waves, found, reference, A1, A2, B2)
+    show("y1_error_mv", 1e3 * first)
+    show("y2_error_mv", 1e3 * second)
+    show("decisions_against_y2", wrong)
+    show("periods_checked", checked)
+    first_ends, second_ends = states.reset_states(time, waves, supply, found)
+    # the last reset is the one from the rst pin alone
+    show("reset_y1_mv", 1e3 * abs(first_ends[-1]))
+    show("reset_y2_mv", 1e3 * abs(second_ends[-1]))
+
+
 def noise1(folder, deck_path):
     spectra = noise.read_raw(folder / "spectrum.raw")
     feedback = wrdata.read(folder / "beta.txt", minimum_rows=10)
@@ -219,7 +244,7 @@ def noise1(folder, deck_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["stb", "dc", "sine", "settle", "offset", "startup", "testmode", "noise1"])
+    parser.add_argument("bench", choices=["stb", "dc", "sine", "settle", "offset", "startup", "testmode", "noise1", "loop"])
     parser.add_argument("deck", help="the bench's deck, for its parameters")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
     options = parser.parse_args(argv)

@@ -4,10 +4,14 @@
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vddb vddb 0 {vdd}
 
-* bench references
-Vrefp vrefp 0 {vrefp}
-Vrefn vrefn 0 {vrefn}
-Vcm vcm 0 {vcm}
+* bench references through the reference buffer's output impedance
+.param rref=100
+Vrefp vrefps 0 {vrefp}
+Vrefn vrefns 0 {vrefn}
+Vcm vcms 0 {vcm}
+Rrefp vrefps vrefp {rref}
+Rrefn vrefns vrefn {rref}
+Rcm vcms vcm {rref}
 
 * differential source, 1 kohm in each leg
 Rsp sp inp 1k
@@ -17,8 +21,12 @@ Rsn sn inn 1k
 Vclk clkraw 0 pulse(0 {vdd} {period/10} 1n 1n {period/2-1n} {period})
 Xclkbuf clkraw 0 0 vddb vddb clk sky130_fd_sc_hd__buf_2
 
-* reset released just after a rising clock edge, as from a register
-Vrst rstraw 0 pwl(0 {vdd} {nreset*period+period/10+2n} {vdd} {nreset*period+period/10+3n} 0)
+* reset released just after a rising clock edge, as from a register, and asserted again
+* for nrepeat periods from period nagain where a deck asks for it
+.param nagain=1e6 nrepeat=1
+Vrst rstraw 0 pwl(0 {vdd} {nreset*period+period/10+2n} {vdd} {nreset*period+period/10+3n} 0
++ {nagain*period+period/10+2n} 0 {nagain*period+period/10+3n} {vdd}
++ {(nagain+nrepeat)*period+period/10+2n} {vdd} {(nagain+nrepeat)*period+period/10+3n} 0)
 Xrstbuf rstraw 0 0 vddb vddb rst sky130_fd_sc_hd__buf_2
 Xint1rstbuf int1rstraw 0 0 vddb vddb int1_rst sky130_fd_sc_hd__buf_2
 

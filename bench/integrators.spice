@@ -2,9 +2,15 @@
 
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
-Vrefp vrefp 0 {vrefp}
-Vrefn vrefn 0 {vrefn}
-Vcm vcm 0 {vcm}
+
+* bench references through the reference buffer's output impedance
+.param rref=100
+Vrefp vrefps 0 {vrefp}
+Vrefn vrefns 0 {vrefn}
+Vcm vcms 0 {vcm}
+Rrefp vrefps vrefp {rref}
+Rrefn vrefns vrefn {rref}
+Rcm vcms vcm {rref}
 
 * differential source, 1 kohm in each leg
 Rsp sp inp 1k

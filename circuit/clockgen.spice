@@ -95,10 +95,16 @@ Xsel2l sel2lb vss vss vdd vdd sel2l sky130_fd_sc_hd__inv_1
 * control retiming
 * int1_hold passes a phi1 latch before the phi2 latch. The controls change just
 * after clk rises, at the closing edge of phi2, and a lone phi2 latch would race it.
-Xrst1 int1_rst ph1 ph1b rst1 rst1b vdd vss clockgen_latch
-Xmid dac1_mid ph1 ph1b mid midb vdd vss clockgen_latch
+* The rst pin resets the first integrator as well, and reset also forces mid in the
+* phi1 latch and hold in the phi2 latch, so Cs1 moves no charge while the integrator
+* is held. Forcing hold from rst1 instead would move it while phi1 is high.
+Xrst1n int1_rst rst vss vss vdd vdd rst1n sky130_fd_sc_hd__nor2_1
+Xrst1 rst1n ph1 ph1b rst1b rst1 vdd vss clockgen_latch
+Xmidn dac1_mid int1_rst rst vss vss vdd vdd midn sky130_fd_sc_hd__nor3_1
+Xmid midn ph1 ph1b midb mid vdd vss clockgen_latch
 Xhold1 int1_hold ph1 ph1b hold1 hold1b vdd vss clockgen_latch
-Xhold hold1 ph2 ph2b hold holdb vdd vss clockgen_latch
+Xholdn hold1 rst vss vss vdd vdd holdn sky130_fd_sc_hd__nor2_1
+Xhold holdn ph2 ph2b holdb hold vdd vss clockgen_latch
 Xrst2 rst ph2 ph2b rst2 rst2b vdd vss clockgen_latch
 
 * buffer enable
@@ -123,6 +129,9 @@ Cw14 qb vss 5f
 Cw15 mid vss 2f
 Cw16 midb vss 2f
 Cw17 hold1 vss 1f
+Cw20 rst1n vss 1f
+Cw21 midn vss 1f
+Cw22 holdn vss 1f
 Cw18 bs vss 5f
 Cw19 sbn vss 1f
 

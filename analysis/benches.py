@@ -118,6 +118,84 @@ def falling_crossings(time, values, level):
     return rising_crossings(time, -values, -level)
 
 
+def latch_decisions(time, strobe, q, qb, difference, level, start):
+    """Width, latch-set time, held bit and input sign of every strobe that rises after start.
+
+    The latch counts as set at the last crossing of q or qb before the next strobe, because a
+    NAND latch whose second output has not followed yet falls back when setb is released.
+    """
+    rises = rising_crossings(time, strobe, level)
+    rises = rises[rises >= start]
+    falls = falling_crossings(time, strobe, level)
+    edges = np.sort(np.concatenate([rising_crossings(time, q, level), falling_crossings(time, q, level),
+                                    rising_crossings(time, qb, level), falling_crossings(time, qb, level)]))
+    found = []
+    for index, rise in enumerate(rises):
+        end = rises[index + 1] if index + 1 < len(rises) else time[-1]
+        ends = falls[(falls > rise) & (falls < end)]
+        if not len(ends):
+            raise MeasurementError(f"the strobe rising at {1e9 * rise:.2f} ns does not fall before {1e9 * end:.2f} ns")
+        moves = edges[(edges > rise) & (edges < end)]
+        held_q, held_qb = np.interp(end, time, q), np.interp(end, time, qb)
+        bit = 1 if held_q > level > held_qb else 0 if held_qb > level > held_q else None
+        sign = np.interp(rise, time, difference)
+        if sign == 0:
+            raise MeasurementError(f"the input is exactly zero at the strobe rising at {1e9 * rise:.2f} ns")
+        found.append({
+            "start": rise,
+            "width": ends[0] - rise,
+            "set": moves[-1] - rise if len(moves) else None,
+            "window": end - rise,
+            "bit": bit,
+            "expected": int(sign > 0),
+        })
+    return found
+
+
+def decision_figures(decisions):
+    """Worst figures of a list of decisions.
+
+    A latch that never moved counts as wrong, and as set only at the next strobe, so that its
+    margin is negative by about a period.
+    """
+    if not decisions:
+        raise MeasurementError("no decisions to judge")
+    set_times = [decision["window"] if decision["set"] is None else decision["set"] for decision in decisions]
+    widths = [decision["width"] for decision in decisions]
+    wrong = [decision["set"] is None or decision["bit"] != decision["expected"] for decision in decisions]
+    return {
+        "set_margin_ns": 1e9 * min(width - time for width, time in zip(widths, set_times)),
+        "decision_ns": 1e9 * max(set_times),
+        "strobe_ns": 1e9 * min(widths),
+        "wrong_decisions": sum(wrong),
+    }
+
+
+def comparator(folder, deck_path):
+    values = deck.params(deck_path)
+    period, nwarm, ndecide = deck.need(values, "period", "nwarm", "ndecide")
+    level = corner_value("vdd") / 2
+    waves = wrdata.read(folder / "decide.txt")
+    time = wrdata.column(waves, "time")
+    stop = (nwarm + ndecide) * period
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasurementError(f"decide.txt ends at {1e6 * time[-1]:.3f} us, before the run's {1e6 * stop:.3f} us")
+
+    difference = wrdata.column(waves, "v(inp)") - wrdata.column(waves, "v(inn)")
+    decisions = latch_decisions(time, wrdata.column(waves, "v(strobe)"), wrdata.column(waves, "v(q)"),
+                                wrdata.column(waves, "v(qb)"), difference, level, nwarm * period)
+    if len(decisions) != int(ndecide):
+        raise MeasurementError(f"{len(decisions)} strobes after the warm-up, {int(ndecide)} expected")
+    for name, value in decision_figures(decisions).items():
+        show(name, value)
+
+    for number, decision in enumerate(decisions):
+        start = decision["start"]
+        settled = "never" if decision["set"] is None else f"{1e9 * decision['set']:.3f} ns"
+        print(f"decision {number} at {1e9 * start:.2f} ns: input {1e3 * np.interp(start, time, difference):+.3f} mV, "
+              f"strobe {1e9 * decision['width']:.3f} ns, latch set {settled}, bit {decision['bit']}", file=sys.stderr)
+
+
 def settle(folder, deck_path):
     values = deck.params(deck_path)
     period, stretch, band = deck.need(values, "period", "nstretch", "settle_band")
@@ -219,7 +297,7 @@ def noise1(folder, deck_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["stb", "dc", "sine", "settle", "offset", "startup", "testmode", "noise1"])
+    parser.add_argument("bench", choices=["stb", "dc", "sine", "settle", "offset", "startup", "testmode", "noise1", "comparator"])
     parser.add_argument("deck", help="the bench's deck, for its parameters")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
     options = parser.parse_args(argv)

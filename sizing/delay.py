@@ -14,11 +14,6 @@ import subprocess
 import sys
 import tempfile
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
-CELLS = os.path.join(
-    PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-)
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 CORNERS = {
@@ -44,10 +39,23 @@ PERIOD_NS = 40
 EDGE_NS = 0.05
 
 
-def cell_ports():
+def kit_files():
+    """The kit's model library and standard-cell netlist, under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("delay.py: PDK_ROOT is not set; point it at the folder that holds sky130A")
+    models = os.path.join(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    cells = os.path.join(root, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    for path in (models, cells):
+        if not os.path.isfile(path):
+            sys.exit(f"delay.py: no sky130A file at {path}")
+    return models, cells
+
+
+def cell_ports(cells):
     """Port list of every cell in the kit's SPICE file."""
     ports = {}
-    with open(CELLS) as handle:
+    with open(cells) as handle:
         for line in handle:
             if line.startswith(".subckt sky130_fd_sc_hd__"):
                 fields = line.split()
@@ -66,12 +74,12 @@ def is_inverting(cell):
     return cell.rsplit("_", 1)[0] in INVERTING
 
 
-def build_deck(corner, ports):
+def build_deck(corner, ports, models, cells):
     process, vdd, temp = CORNERS[corner]
     lines = [
         "* gate delay tables, corner %s" % corner,
-        ".lib %s %s" % (MODELS, process),
-        ".include %s" % CELLS,
+        ".lib %s %s" % (models, process),
+        ".include %s" % cells,
         ".temp %g" % temp,
         "vdd vdd 0 %g" % vdd,
         "vss vss 0 0",
@@ -128,10 +136,10 @@ def build_deck(corner, ports):
     return "\n".join(lines) + "\n"
 
 
-def run_corner(corner, ports, workdir):
+def run_corner(corner, ports, workdir, models, cells):
     deck = os.path.join(workdir, "delay_%s.cir" % corner)
     with open(deck, "w") as handle:
-        handle.write(build_deck(corner, ports))
+        handle.write(build_deck(corner, ports, models, cells))
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
         handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     result = subprocess.run(
@@ -175,11 +183,12 @@ def main():
     parser.add_argument("--out", default=HERE, help="folder for the tables")
     args = parser.parse_args()
 
-    ports = cell_ports()
+    models, cells = kit_files()
+    ports = cell_ports(cells)
     failed = False
     with tempfile.TemporaryDirectory(prefix="delay_") as workdir:
         for corner in args.corner or list(CORNERS):
-            values = run_corner(corner, ports, workdir)
+            values = run_corner(corner, ports, workdir, models, cells)
             path, missing = write_table(corner, values, args.out)
             print("%s: %d figures, %d missing" % (path, len(values), len(missing)))
             if missing:

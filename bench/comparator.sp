@@ -57,10 +57,9 @@ XCsn inn vcm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCrp inp vcm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCrn inn vcm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* Gear integration, because the trapezoidal rule rings on the regenerating nodes. The
-* tighter reltol and trtol keep about 130 time points in each strobe. With the default
-* steps (about 18 a strobe) the latch set 0.4 ns late at tt and 15 of the 30 decisions
-* were wrong, while reltol=1e-5 with trtol=0.5 moves the set time by 5 ps.
+* Gear integration, because the trapezoidal rule rings on the regenerating nodes. reltol
+* and trtol are tightened to about 130 time points a strobe, because the default steps
+* (about 18) set the latch late and turned half of the 1 mV decisions.
 .options method=gear reltol=1e-4 trtol=1
 
 .tran 0.1n {(nwarm+ndecide)*period} 0 {period/50}

@@ -72,4 +72,6 @@ Benches
 
 **Gate leakage through the bias paths.** With 1 Gohm paths the frozen virtual grounds of stb1 sat 2.6 mV above the value the paths set, from a few pA of input-pair gate current. The paths are 100 Mohm (a 400 Hz pole on 4 pF), and 1 Gohm is the second value for the margin shift.
 
+**Comparator decisions lost to the time step.** The comparator bench at tt with Gear integration and default tolerances took about 18 time points in each 1.4 ns strobe. The bit latch then set about 0.9 ns after the strobe rose instead of 0.52 ns, and 15 of 30 decisions of 1 mV went the wrong way or left the latch where it was. With reltol = 1e-4 and trtol = 1 the bench takes about 130 points a strobe and decides all 30, within 5 ps of the set time that reltol = 1e-5 with trtol = 0.5 gives.
+
 **Noise referred through the wrong gain.** Referred to the reference input of the frozen network, OTA noise was scaled by the continuous-time noise gain, about 3.2. In the switched-capacitor integrator a slow OTA input error enters with a gain of 1, like an offset, so the bench refers the output noise to the OTA's own input through the measured feedback factor.

@@ -68,8 +68,12 @@ All figures below come from schematic simulations (no layout is drawn yet), made
 | testmode_step | test step at the integrator (mV) | 90 to 110 | 100.0 | 100.1 | 99.7 | testmode |
 | testmode_input_common_mode | virtual grounds against vcmi in the step (mV) | ±10 | 0.77 | 0.14 | 0.47 | testmode |
 | control_retiming | retimed edges inside a phase they gate | 0 | 0 | 0 | 0 | testmode |
+| comparator_decision | strobe width less bit-latch set time, 1 mV input (ns) | ≥ 0 | 0.926 | 1.07 | 0.753 | comparator |
+| comparator_sign | wrong decisions of 30, 1 mV alternating and after 0.5 V | 0 | 0 | 0 | 0 | comparator |
 
 Power is judged at tt only; the other corners are shown in brackets. The margin shifts from 0.1 to 1 Gohm of bias resistance are below 0.05 degrees in every case (rows `stb1_phase_shift_*`, `stb2_phase_shift_*`). The hold-phase (ph1) margins of the first integrator are 69.8, 71.8 and 65.8 degrees differential at tt, ss_cold and ff_hot, for information.
+
+In the comparator bench the strobe lasts 1.45, 1.92 and 1.14 ns and the bit latch sets 0.52, 0.85 and 0.39 ns after the strobe rises, at tt, ss_cold and ff_hot. The same bench at the five crossings of `sweeps/crossings.toml` leaves at least 0.15 ns, at ss_cold_rclow, where low passives shorten the strobe to 1.00 ns while the latch still needs 0.85 ns.
 
 The behavioural-model rows (sndr, model_agreement, and the dynamic_range stretch row) and the controller's rows wait for those parts; `signoff/pending` lists them.
 

@@ -14,6 +14,8 @@ from . import MeasurementError, deck, digital, margins, noise, spectrum, states,
 BREAK_FSTOP = 10e9
 BAND_LOW, BAND_HIGH = 30.0, 8e3
 FEEDBACK_GAIN = 0.5
+# a transfer this far from the loop's equation has lost charge; settling and gain errors stay under 5 mV
+TRANSFER_FAULT_V = 0.02
 
 
 def show(name, value):
@@ -27,7 +29,7 @@ def corner_value(name):
     return deck.number(text)
 
 
-def loop(folder, kind, tag):
+def loop_margins(folder, kind, tag):
     voltage = wrdata.read(folder / f"{kind}_v_{tag}.txt", minimum_rows=10)
     current = wrdata.read(folder / f"{kind}_i_{tag}.txt", minimum_rows=10)
     frequency = wrdata.column(voltage, "frequency")
@@ -43,7 +45,7 @@ def stb(folder, deck_path):
     found = {}
     for kind in ("dm", "cm"):
         for tag in ("main", "big", "hold"):
-            found[kind, tag] = loop(folder, kind, tag)
+            found[kind, tag] = loop_margins(folder, kind, tag)
 
     for kind in ("dm", "cm"):
         main, big, hold = (found[kind, tag] for tag in ("main", "big", "hold"))
@@ -299,8 +301,9 @@ def loop(folder, deck_path):
     found = states.periods(time, waves, supply)
     show("dac_mismatches", states.dac_mismatches(time, waves, supply, found))
     first, second, wrong, checked = states.state_errors(time, waves, found, reference, A1, A2, B2)
-    show("y1_error_mv", 1e3 * first)
-    show("y2_error_mv", 1e3 * second)
+    show("y1_error_mv", 1e3 * np.max(np.abs(first)))
+    show("y2_error_mv", 1e3 * np.max(np.abs(second)))
+    show("transfer_faults", int(np.sum((np.abs(first) > TRANSFER_FAULT_V) | (np.abs(second) > TRANSFER_FAULT_V))))
     show("decisions_against_y2", wrong)
     show("periods_checked", checked)
     first_ends, second_ends = states.reset_states(time, waves, supply, found)

@@ -90,7 +90,7 @@ def dac_mismatches(time, waves, supply, found):
 
 
 def state_errors(time, waves, found, reference, a1, a2, b2, guard=1e-9):
-    """Largest one-period errors of y1 and y2 against the loop's equations, in volts, and the decisions against y2.
+    """One-period errors of y1 and y2 against the loop's equations, in volts, and the decisions against y2.
 
     With the states read at the end of their integrating phases, in period p
         y1[p] = y1[p-1] + a1 (u[p] - v[p])
@@ -114,7 +114,7 @@ def state_errors(time, waves, found, reference, a1, a2, b2, guard=1e-9):
         checked += 1
     if not checked:
         raise MeasurementError("no period outside reset to check")
-    return float(np.max(np.abs(first))), float(np.max(np.abs(second))), wrong, checked
+    return np.array(first), np.array(second), wrong, checked
 
 
 def reset_states(time, waves, supply, found, guard=1e-9):

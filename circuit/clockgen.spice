@@ -11,6 +11,10 @@ XMbn q qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.8
 XMbp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfn q gb x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMfp q g x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The stored state sits on 30 fF, so a clock kick cannot move it, and neither can a
+* simulator step of hundreds of ps, which on a bare node of a few fF once landed the
+* latch on its other stable state as phi1 closed.
+XCx x vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 Cw x vss 1f
 .ends clockgen_latch
 

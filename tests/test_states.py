@@ -72,7 +72,7 @@ def test_a_clean_record_has_no_mismatch_and_follows_the_equations():
     assert len(found) == 40
     assert states.dac_mismatches(time, waves, SUPPLY, found) == 0
     first, second, wrong, checked = states.state_errors(time, waves, found, REFERENCE, A1, A2, B2)
-    assert first < 1e-9 and second < 1e-9 and wrong == 0
+    assert np.max(np.abs(first)) < 1e-9 and np.max(np.abs(second)) < 1e-9 and wrong == 0
     # periods 1 to 39, less the four reset periods and the one after them
     assert checked == 39 - 5
 
@@ -90,16 +90,17 @@ def test_lost_charge_shows_as_a_state_error_of_its_size():
     time, waves = loop_record(loss=15)
     found = states.periods(time, waves, SUPPLY)
     first, second, _, _ = states.state_errors(time, waves, found, REFERENCE, A1, A2, B2)
-    assert first == pytest.approx(0.3, rel=1e-6)
+    assert np.max(np.abs(first)) == pytest.approx(0.3, rel=1e-6)
+    assert np.sum(np.abs(first) > 0.02) == 1
     # the second integrator takes the lost charge as it is, so its own equation still holds
-    assert second < 1e-9
+    assert np.max(np.abs(second)) < 1e-9
 
 
 def test_a_wrong_reference_scale_shows_as_an_error():
     time, waves = loop_record()
     found = states.periods(time, waves, SUPPLY)
     first, _, _, _ = states.state_errors(time, waves, found, 2 * REFERENCE, A1, A2, B2)
-    assert first == pytest.approx(A1 * REFERENCE, rel=1e-6)
+    assert np.max(np.abs(first)) == pytest.approx(A1 * REFERENCE, rel=1e-6)
 
 
 def test_reset_states_read_what_each_reset_leaves():

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/modulator.toml
 VENV := build/venv
 
-.PHONY: all build decks sizing setup test pytest signoff pending main clean
+.PHONY: all build decks sizing layout setup test pytest signoff pending main clean
 
 all: build
 
@@ -20,10 +20,14 @@ sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
 
+# first OTA and CMFB layouts, drawn by gdstk
+layout:
+	$(PYTHON) layout/ota1.py --out build/gds
+
 # Python environment for a clean machine
 setup:
 	/usr/bin/python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy pytest
+	$(VENV)/bin/pip install --quiet numpy pytest gdstk
 
 # the project's tests, then sign-off, then what is still open
 test: build

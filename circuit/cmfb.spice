@@ -30,11 +30,4 @@ XP7 rtn ph2b outn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XN8 rbn ph2 cmc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP8 rbn ph2b cmc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load estimate, removed once drawn
-CW1 cmc vss 3f
-CW2 rtp vss 2f
-CW3 rtn vss 2f
-CW4 rbp vss 2f
-CW5 rbn vss 2f
-
 .ends cmfb

@@ -60,16 +60,4 @@ XCC1 zp gnp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
 XRZ2 outn zn vss sky130_fd_pr__res_high_po w=1 l=3
 XCC2 zn gnn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* wire load estimate, removed once drawn
-CW1 tail vss 5f
-CW2 foldp vss 5f
-CW3 foldn vss 5f
-CW4 gnp vss 4f
-CW5 gnn vss 4f
-CW6 gpp vss 4f
-CW7 gpn vss 4f
-CW8 outp vss 8f
-CW9 outn vss 8f
-CW10 vbpc vss 3f
-
 .ends ota1

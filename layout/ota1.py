@@ -1,0 +1,423 @@
+"""Draws the first OTA (ota1) and its switched-capacitor CMFB (cmfb) on sky130A and writes their GDS."""
+
+import argparse
+import math
+from pathlib import Path
+
+import gdstk
+
+# Device sizes: (kind, total width, length, fingers); widths and lengths in um
+SIZES = {
+    # ota1 bias
+    "XMB0": ("nfet", 11, 10, 1),
+    "XMB1": ("nfet", 11, 10, 1),
+    "XMB2": ("pfet", 14, 1, 1),
+    "XMB3": ("pfet", 7, 1, 1),
+    "XMB4": ("nfet", 0.6, 2, 1),
+    "XMB5": ("nfet", 5.5, 10, 1),
+    "XMB6": ("pfet_lvt", 1.5, 1, 1),
+    "XMB7": ("nfet", 5.5, 10, 1),
+    "XMB8": ("pfet_lvt", 7.7, 0.5, 1),
+    "XMB9": ("pfet_lvt", 9.3, 0.5, 1),
+    "XMB10": ("pfet", 7, 1, 1),
+    "XMB11": ("nfet_lvt", 0.83, 0.5, 1),
+    "XMB12": ("nfet_lvt", 2.5, 0.5, 1),
+    "XMC": ("nfet", 1.7, 4, 1),
+    "XMPD": ("pfet", 14.8, 1, 2),
+    "XMR0": ("pfet", 6.65, 1, 1),
+    "XMR1": ("nfet", 0.85, 4, 1),
+    # ota1 signal path, p side then n side
+    "XM0": ("pfet", 98, 1, 7),
+    "XM1": ("pfet_lvt", 60, 1, 6),
+    "XM2": ("pfet_lvt", 60, 1, 6),
+    "XM3": ("nfet", 77, 10, 7),
+    "XM4": ("nfet", 77, 10, 7),
+    "XM5": ("nfet_lvt", 10, 0.5, 2),
+    "XM6": ("nfet_lvt", 10, 0.5, 2),
+    "XMFN": ("nfet_lvt", 2.9, 0.5, 1),
+    "XMFN2": ("nfet_lvt", 2.9, 0.5, 1),
+    "XMFP": ("pfet_lvt", 27, 0.5, 3),
+    "XMFP2": ("pfet_lvt", 27, 0.5, 3),
+    "XM7": ("pfet_lvt", 54, 0.5, 6),
+    "XM8": ("pfet_lvt", 54, 0.5, 6),
+    "XM9": ("pfet", 52, 1, 4),
+    "XM10": ("pfet", 52, 1, 4),
+    "XMOP1": ("pfet_lvt", 32, 0.5, 4),
+    "XMOP2": ("pfet_lvt", 32, 0.5, 4),
+    "XMON1": ("nfet_lvt", 8.8, 0.5, 2),
+    "XMON2": ("nfet_lvt", 8.8, 0.5, 2),
+    # ota1 compensation: (kind, width, length)
+    "XRZ1": ("res_high_po", 1, 3),
+    "XRZ2": ("res_high_po", 1, 3),
+    "XCC1": ("cap_mim_m3_1", 31.5, 31.5),
+    "XCC2": ("cap_mim_m3_1", 31.5, 31.5),
+    # cmfb
+    "XCS": ("cap_mim_m3_1", 7, 7),
+    "XCR": ("cap_mim_m3_1", 7, 7),
+    "XN": ("nfet", 0.5, 0.15, 1),
+    "XP": ("pfet", 1, 0.15, 1),
+}
+
+PORTS = {
+    "ota1": "vdd vss inp inn outp outn cmc cmref ibias",
+    "cmfb": "vdd vss outp outn cmc cmref vcm ph1 ph1b ph2 ph2b",
+}
+
+# GDS layers of sky130A
+NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+NSDM, PSDM, LVTN, NPC, RPM, POLYRES, CAPM = (93, 44), (94, 20), (125, 44), (95, 20), (86, 20), (66, 13), (89, 44)
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+GRID = 0.005
+STRIP = 0.33          # source and drain strip between gates
+GATE_GAP = 0.35       # diffusion edge to the gate contact bar, clears the other side's end caps
+BAR = 0.33            # gate contact bar height
+TRACK = 0.3           # met2 track width
+TRACK_PITCH = 0.7
+TRUNK = 0.34          # met3 trunk width
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    """One flat cell with the wiring helpers that every block of this script shares."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """As many square cuts as fit in the box, centred in it."""
+        pitch = size + space
+        nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        cx0 = (x0 + x1) / 2 - ((nx - 1) * pitch + size) / 2
+        cy0 = (y0 + y1) / 2 - ((ny - 1) * pitch + size) / 2
+        for i in range(nx):
+            for j in range(ny):
+                x, y = snap(cx0 + i * pitch), snap(cy0 + j * pitch)
+                self.box(layer, x, y, x + size, y + size)
+
+    def label(self, layer, x, y, text):
+        text_layer = TEXT[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=text_layer[0], texttype=text_layer[1]))
+
+    # vias, centred on (x, y)
+    def via1(self, x, y):
+        self.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.box(MET2, x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+
+    def via2(self, x, y):
+        self.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box(MET2, x - 0.185, y - 0.15, x + 0.185, y + 0.15)
+        self.box(MET3, x - TRUNK / 2, y - 0.17, x + TRUNK / 2, y + 0.17)
+
+    def via3(self, x, y):
+        self.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box(MET3, x - TRUNK / 2, y - 0.19, x + TRUNK / 2, y + 0.19)
+        self.box(MET4, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+class Pin:
+    """A vertical met1 stub end: net, x, the y where it starts and the way it leaves (+1 up, -1 down)."""
+
+    def __init__(self, net, x, y, way):
+        self.net, self.x, self.y, self.way = net, x, y, way
+
+
+class Channel:
+    """Horizontal met2 tracks, one a net, stacked upward from y."""
+
+    def __init__(self, drawing, y, nets, wide=()):
+        self.drawing = drawing
+        self.tracks = {}
+        self.spans = {}
+        for net in nets:
+            width = 0.5 if net in wide else TRACK
+            self.tracks[net] = (snap(y + width / 2), width)
+            y += width + TRACK_PITCH - TRACK
+        self.top = y
+        self.bottom = min(center - width / 2 for center, width in self.tracks.values())
+
+    def y(self, net):
+        return self.tracks[net][0]
+
+    def reach(self, net, x):
+        low, high = self.spans.get(net, (x, x))
+        self.spans[net] = (min(low, x), max(high, x))
+
+    def connect(self, pin):
+        """A met1 stub from the pin to its net's track, with a via."""
+        y = self.y(pin.net)
+        if (y - pin.y) * pin.way < 0:
+            raise ValueError(f"track {pin.net} lies behind the pin at x = {pin.x}")
+        self.drawing.box(MET1, pin.x - 0.115, pin.y, pin.x + 0.115, y)
+        self.drawing.via1(pin.x, y)
+        self.reach(pin.net, pin.x)
+
+    def draw(self):
+        for net, (low, high) in self.spans.items():
+            center, width = self.tracks[net]
+            self.drawing.box(MET2, low - 0.3, center - width / 2, high + 0.3, center + width / 2)
+
+
+def link(pins, *channels):
+    """Every pin to the first channel that holds its net on its side."""
+    for pin in pins:
+        for channel in channels:
+            if pin.net in channel.tracks and (channel.y(pin.net) - pin.y) * pin.way > 0:
+                channel.connect(pin)
+                break
+        else:
+            raise ValueError(f"no channel for {pin.net} at x = {pin.x}")
+
+
+def trunk(drawing, net, x, *channels, reach=None):
+    """A met3 trunk through the named net's tracks, with a via2 on each."""
+    ys = [channel.y(net) for channel in channels]
+    if reach is not None:
+        ys.append(reach)
+    drawing.box(MET3, x - TRUNK / 2, min(ys) - 0.17, x + TRUNK / 2, max(ys) + 0.17)
+    for channel in channels:
+        drawing.via2(x, channel.y(net))
+        channel.reach(net, x)
+
+
+def fingers(drawing, x0, y0, kind, width, length, strips, gates, stub=None):
+    """One diffusion of fingers.
+
+    strips: (net, way) for each source or drain strip, way +1 to the channel above, -1 below.
+    gates: (net, side) for each gate, side +1 for a contact bar above the diffusion, -1 below.
+    stub: where a net's bar leaves in met1, 'left' or 'right' past the diffusion; a gate centre
+    otherwise, which a short gate can't use because the strips' stubs pass too close.
+    Returns the pins.
+    """
+    pitch = length + STRIP
+    count = len(gates)
+    x1 = x0 + count * pitch + STRIP
+    y1 = y0 + width
+    pins = []
+
+    drawing.box(DIFF, x0, y0, x1, y1)
+    implant = PSDM if kind.startswith("pfet") else NSDM
+    drawing.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if kind.endswith("lvt"):
+        drawing.box(LVTN, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+    # source and drain strips
+    for i, (net, way) in enumerate(strips):
+        center = x0 + STRIP / 2 + i * pitch
+        drawing.cuts(LICON, center - 0.085, y0 + 0.06, center + 0.085, y1 - 0.06, 0.17, 0.17)
+        drawing.box(LI, center - 0.085, y0 - 0.02, center + 0.085, y1 + 0.02)
+        drawing.cuts(MCON, center - 0.085, y0 + 0.06, center + 0.085, y1 - 0.06, 0.17, 0.19)
+        drawing.box(MET1, center - 0.115, y0, center + 0.115, y1)
+        pins.append(Pin(net, center, y1 if way > 0 else y0, way))
+
+    # gates and their contact bars, one bar a run of equal net and side
+    runs = []
+    for i, (net, side) in enumerate(gates):
+        left = x0 + STRIP + i * pitch
+        low, high = (y0 - 0.13, y1 + GATE_GAP + BAR) if side > 0 else (y0 - GATE_GAP - BAR, y1 + 0.13)
+        drawing.box(POLY, left, low, left + length, high)
+        if runs and runs[-1][0] == net and runs[-1][1] == side and runs[-1][3] == i - 1:
+            runs[-1][3] = i
+        else:
+            runs.append([net, side, i, i])
+    for net, side, first, last in runs:
+        left = x0 + STRIP + first * pitch
+        right = x0 + STRIP + last * pitch + length
+        pad = max(0.0, (0.33 - length) / 2)
+        left, right = left - pad, right + pad
+        way = (stub or {}).get(net)
+        if way == "left":
+            left = min(left, x0 - 0.6)
+        elif way == "right":
+            right = max(right, x1 + 0.6)
+        bar_low = y1 + GATE_GAP if side > 0 else y0 - GATE_GAP - BAR
+        bar_high = bar_low + BAR
+        drawing.box(POLY, left, bar_low, right, bar_high)
+        drawing.box(LI, left, bar_low, right, bar_high)
+        drawing.box(NPC, left - 0.02, bar_low - 0.02, right + 0.02, bar_high + 0.02)
+        drawing.cuts(LICON, left + 0.05, bar_low + 0.08, right - 0.05, bar_high - 0.08, 0.17, 0.17)
+        if way == "left":
+            places = [x0 - 0.4]
+        elif way == "right":
+            places = [x1 + 0.4]
+        else:
+            places = [x0 + STRIP + i * pitch + length / 2 for i in range(first, last + 1)]
+            places = [places[len(places) // 2]]
+        for x in places:
+            middle = (bar_low + bar_high) / 2
+            drawing.box(MCON, x - 0.085, middle - 0.085, x + 0.085, middle + 0.085)
+            drawing.box(MET1, x - 0.115, middle - 0.145, x + 0.115, middle + 0.145)
+            pins.append(Pin(net, x, middle, side))
+    return pins
+
+
+def extent(count, length):
+    """Width of a diffusion of count fingers."""
+    return count * (length + STRIP) + STRIP
+
+
+def device(drawing, x0, y0, name, strips, gates, stub=None):
+    """A single device from the size table, fingers drawn side by side."""
+    kind, width, length, nf = SIZES[name]
+    return fingers(drawing, x0, y0, kind, width / nf, length, strips, gates, stub)
+
+
+def ring(drawing, x0, y0, x1, y1, kind, net):
+    """A tap ring around the box, li all round and met1 on its left and right sides; nwell under
+    an n ring. Stubs cross the top and bottom sides in met1, over the li.
+
+    Returns pins at the four corners of the met1 sides, leaving up from the top and down from the bottom."""
+    width = 0.29
+    implant = NSDM if kind == "n" else PSDM
+    left, right = (x0 - width, y0 - width, x0, y1 + width), (x1, y0 - width, x1 + width, y1 + width)
+    bottom, top = (x0, y0 - width, x1, y0), (x0, y1, x1, y1 + width)
+    for side in (left, right, bottom, top):
+        drawing.box(TAP, *side)
+        drawing.box(LI, *side)
+        drawing.box(implant, side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
+    for sx0, sy0, sx1, sy1 in (left, right):
+        drawing.box(MET1, sx0 - 0.03, sy0, sx1 + 0.03, sy1)
+        drawing.cuts(LICON, sx0 + 0.06, sy0 + 0.3, sx1 - 0.06, sy1 - 0.3, 0.17, 0.17)
+        drawing.cuts(MCON, sx0 + 0.06, sy0 + 0.3, sx1 - 0.06, sy1 - 0.3, 0.17, 0.19)
+    for sx0, sy0, sx1, sy1 in (bottom, top):
+        drawing.cuts(LICON, sx0 + 0.2, sy0 + 0.06, sx1 - 0.2, sy1 - 0.06, 0.17, 0.17)
+    if kind == "n":
+        drawing.box(NWELL, x0 - width - 0.18, y0 - width - 0.18, x1 + width + 0.18, y1 + width + 0.18)
+    pins = []
+    for x in (x0 - width / 2, x1 + width / 2):
+        pins.append(Pin(net, x, y1 + width, 1))
+        pins.append(Pin(net, x, y0 - width, -1))
+    return pins
+
+
+def mim(drawing, x0, y0, name):
+    """A cap_mim_m3_1 with its capm corner at (x0, y0); met4 covers the top plate.
+
+    Returns the capm box."""
+    _, width, length = SIZES[name]
+    x1, y1 = x0 + width, y0 + length
+    drawing.box(CAPM, x0, y0, x1, y1)
+    drawing.box(MET3, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    drawing.box(MET4, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+    drawing.cuts(VIA3, x0 + 0.3, y0 + 0.3, x1 - 0.3, y1 - 0.3, 0.2, 0.6)
+    return (x0, y0, x1, y1)
+
+
+def hipo(drawing, x0, y0, name, top_net, bottom_net):
+    """A vertical res_high_po with its body's lower left at (x0, y0); returns the two head pins."""
+    _, width, length = SIZES[name]
+    head = 2.16
+    body_low, body_high = y0, y0 + length
+    x1 = x0 + width
+    drawing.box(POLY, x0, body_low - head, x1, body_high + head)
+    drawing.box(POLYRES, x0, body_low, x1, body_high)
+    drawing.box(RPM, x0 - 0.2, body_low - head - 0.2, x1 + 0.2, body_high + head + 0.2)
+    drawing.box(PSDM, x0 - 0.2, body_low - head - 0.2, x1 + 0.2, body_high + head + 0.2)
+    drawing.box(NPC, x0 - 0.095, body_low - head - 0.095, x1 + 0.095, body_high + head + 0.095)
+    center = (x0 + x1) / 2
+    pins = []
+    for net, start, way in ((top_net, body_high, 1), (bottom_net, body_low, -1)):
+        end = start + way * 2.0
+        drawing.box(LICON, center - 0.095, start, center + 0.095, end)
+        drawing.box(LI, center - 0.345, start - way * 0.08, center + 0.345, end + way * 0.08)
+        drawing.cuts(MCON, center - 0.265, min(start, end) + 0.05, center + 0.265, max(start, end) - 0.05, 0.17, 0.19)
+        drawing.box(MET1, center - 0.295, start - way * 0.055, center + 0.295, end + way * 0.05)
+        pins.append(Pin(net, center, end, way))
+    return pins
+
+
+def ports(drawing, where):
+    """Port labels on met2 tracks, in the schematic's order."""
+    for net, (channel, x) in where.items():
+        drawing.label(MET2, x, channel.y(net), net)
+
+
+def cmfb():
+    drawing = Drawing("cmfb")
+    unit = SIZES["XCS"][1]
+    gap = 2.4
+    switch_length = SIZES["XN"][2]
+    columns = [
+        (["vcm", "rtp", "outp"], ["ph1", "ph2"], False),
+        (["cmref", "rbp", "cmc"], ["ph1", "ph2"], False),
+        (["cmc", "rbn", "cmref"], ["ph2", "ph1"], True),
+        (["outn", "rtn", "vcm"], ["ph2", "ph1"], True),
+    ]
+
+    # capacitors: sense at the ends, refresh inside
+    caps = [("XCS", "outp", "cmc"), ("XCR", "rtp", "rbp"), ("XCR", "rtn", "rbn"), ("XCS", "outn", "cmc")]
+    plates = []
+    for i, (name, top, bottom) in enumerate(caps):
+        plates.append((mim(drawing, i * (unit + gap), 0, name), top, bottom))
+
+    # rows from the bottom: ph2 and vss channel, nfets, shared channel, pfets, ph1b and vdd channel
+    low = Channel(drawing, unit + 2.6, ["vss", "ph2"], wide=["vss"])
+    nfet_y = low.top + 2.2
+    nfet_width = SIZES["XN"][1]
+    nfet_box = (-1.2, nfet_y - 1.2, plates[-1][0][2] + 1.2, nfet_y + nfet_width + 1.2)
+    middle = Channel(drawing, nfet_box[3] + 0.9,
+                     ["ph1", "outp", "rtp", "vcm", "rbp", "cmref", "cmc", "rbn", "rtn", "outn", "ph2b"])
+    pfet_box = (-1.2, middle.top + 0.9, nfet_box[2], 0)
+    pfet_y = pfet_box[1] + 1.2
+    pfet_width = SIZES["XP"][1]
+    pfet_box = pfet_box[:3] + (pfet_y + pfet_width + 1.2,)
+    high = Channel(drawing, pfet_box[3] + 0.9, ["ph1b", "vdd"], wide=["vdd"])
+
+    # transmission gates, each column's two switches sharing the middle strip
+    pins = []
+    for (box, _, _), (strips, phases, mirrored) in zip(plates, columns):
+        x0 = (box[0] + box[2]) / 2 - extent(2, switch_length) / 2
+        near, far = ("left", "right") if mirrored else ("right", "left")
+        first, second = phases
+        nfet_gates = [(first, 1 if first == "ph1" else -1), (second, 1 if second == "ph1" else -1)]
+        pfet_gates = [(net + "b", side) for net, side in nfet_gates]
+        pins += device(drawing, x0, nfet_y, "XN", [(net, 1) for net in strips], nfet_gates,
+                       stub={"ph1": far, "ph2": far})
+        pins += device(drawing, x0, pfet_y, "XP", [(net, -1) for net in strips], pfet_gates,
+                       stub={"ph1b": near, "ph2b": near})
+    pins += [pin for pin in ring(drawing, *nfet_box, "p", "vss") if pin.way < 0]
+    pins += [pin for pin in ring(drawing, *pfet_box, "n", "vdd") if pin.way > 0]
+    link(pins, middle, low, high)
+
+    # plates up to the shared channel: bottom plates in met3, top plates through met4 and a via3
+    for box, top, bottom in plates:
+        trunk(drawing, bottom, box[0] + 1.0, middle, reach=box[3])
+        x = box[2] - 1.0
+        drawing.box(MET4, x - 0.3, box[3] - 0.5, x + 0.3, box[3] + 1.95)
+        drawing.via3(x, box[3] + 1.8)
+        trunk(drawing, top, x, middle, reach=box[3] + 1.8)
+
+    for channel in (low, middle, high):
+        channel.draw()
+    for net in PORTS["cmfb"].split():
+        channel = next(channel for channel in (low, middle, high) if net in channel.tracks)
+        drawing.label(MET2, channel.spans[net][0], channel.y(net), net)
+    return drawing.cell
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds", help="folder for the GDS files")
+    args = parser.parse_args()
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    for build in (cmfb,):
+        cell = build()
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell)
+        library.write_gds(folder / f"{cell.name}.gds")
+
+
+if __name__ == "__main__":
+    main()

@@ -87,6 +87,19 @@ class Drawing:
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.stubs = []
+        self.trunks = []
+
+    def check(self):
+        """Stubs and trunks of different nets must not touch, nor vias of one net crowd each other."""
+        for kind, wires, reach in (("stub", self.stubs, 0.40), ("trunk", self.trunks, 0.7)):
+            for i, (x, low, high, net) in enumerate(wires):
+                for other_x, other_low, other_high, other_net in wires[i + 1:]:
+                    if low > other_high + 0.4 or other_low > high + 0.4:
+                        continue
+                    gap = abs(x - other_x)
+                    if (net != other_net and gap < reach) or (net == other_net and 0.01 < gap < 0.35):
+                        raise ValueError(f"{kind}s of {net} and {other_net} at x = {x:.3f} and {other_x:.3f}")
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -147,8 +160,21 @@ class Channel:
         self.top = y
         self.bottom = min(center - width / 2 for center, width in self.tracks.values())
 
+    @staticmethod
+    def height(nets, wide=()):
+        return sum(0.5 if net in wide else TRACK for net in nets) + (len(nets) - 1) * (TRACK_PITCH - TRACK)
+
+    @classmethod
+    def below(cls, drawing, top, nets, wide=()):
+        return cls(drawing, top - cls.height(nets, wide), nets, wide)
+
     def y(self, net):
         return self.tracks[net][0]
+
+    def tie(self, net, x):
+        """A via onto met1 already at x, such as a ring's side."""
+        self.drawing.via1(x, self.y(net))
+        self.reach(net, x)
 
     def reach(self, net, x):
         low, high = self.spans.get(net, (x, x))
@@ -160,6 +186,7 @@ class Channel:
         if (y - pin.y) * pin.way < 0:
             raise ValueError(f"track {pin.net} lies behind the pin at x = {pin.x}")
         self.drawing.box(MET1, pin.x - 0.115, pin.y, pin.x + 0.115, y)
+        self.drawing.stubs.append((pin.x, min(pin.y, y), max(pin.y, y), pin.net))
         self.drawing.via1(pin.x, y)
         self.reach(pin.net, pin.x)
 
@@ -186,6 +213,7 @@ def trunk(drawing, net, x, *channels, reach=None):
     if reach is not None:
         ys.append(reach)
     drawing.box(MET3, x - TRUNK / 2, min(ys) - 0.17, x + TRUNK / 2, max(ys) + 0.17)
+    drawing.trunks.append((x, min(ys), max(ys), net))
     for channel in channels:
         drawing.via2(x, channel.y(net))
         channel.reach(net, x)
@@ -221,14 +249,15 @@ def fingers(drawing, x0, y0, kind, width, length, strips, gates, stub=None):
         drawing.box(MET1, center - 0.115, y0, center + 0.115, y1)
         pins.append(Pin(net, center, y1 if way > 0 else y0, way))
 
-    # gates and their contact bars, one bar a run of equal net and side
+    # gates, and a contact bar for each run of one net on one side
     runs = []
     for i, (net, side) in enumerate(gates):
         left = x0 + STRIP + i * pitch
         low, high = (y0 - 0.13, y1 + GATE_GAP + BAR) if side > 0 else (y0 - GATE_GAP - BAR, y1 + 0.13)
         drawing.box(POLY, left, low, left + length, high)
-        if runs and runs[-1][0] == net and runs[-1][1] == side and runs[-1][3] == i - 1:
-            runs[-1][3] = i
+        same_side = [run for run in runs if run[1] == side]
+        if same_side and same_side[-1][0] == net:
+            same_side[-1][3] = i
         else:
             runs.append([net, side, i, i])
     for net, side, first, last in runs:
@@ -248,17 +277,17 @@ def fingers(drawing, x0, y0, kind, width, length, strips, gates, stub=None):
         drawing.box(NPC, left - 0.02, bar_low - 0.02, right + 0.02, bar_high + 0.02)
         drawing.cuts(LICON, left + 0.05, bar_low + 0.08, right - 0.05, bar_high - 0.08, 0.17, 0.17)
         if way == "left":
-            places = [x0 - 0.4]
+            x = x0 - 0.4
         elif way == "right":
-            places = [x1 + 0.4]
+            x = x1 + 0.4
         else:
-            places = [x0 + STRIP + i * pitch + length / 2 for i in range(first, last + 1)]
-            places = [places[len(places) // 2]]
-        for x in places:
-            middle = (bar_low + bar_high) / 2
-            drawing.box(MCON, x - 0.085, middle - 0.085, x + 0.085, middle + 0.085)
-            drawing.box(MET1, x - 0.115, middle - 0.145, x + 0.115, middle + 0.145)
-            pins.append(Pin(net, x, middle, side))
+            centers = [x0 + STRIP + i * pitch + length / 2 for i in range(first, last + 1)
+                       if gates[i] == (net, side)]
+            x = centers[len(centers) // 2]
+        middle = (bar_low + bar_high) / 2
+        drawing.box(MCON, x - 0.085, middle - 0.085, x + 0.085, middle + 0.085)
+        drawing.box(MET1, x - 0.115, middle - 0.145, x + 0.115, middle + 0.145)
+        pins.append(Pin(net, x, middle, side))
     return pins
 
 
@@ -271,6 +300,31 @@ def device(drawing, x0, y0, name, strips, gates, stub=None):
     """A single device from the size table, fingers drawn side by side."""
     kind, width, length, nf = SIZES[name]
     return fingers(drawing, x0, y0, kind, width / nf, length, strips, gates, stub)
+
+
+def plain(name, source, drain, gate, source_way=-1, drain_way=1, side=1):
+    """Strips and gates of one device, sources at both ends of an even count of fingers."""
+    fingers_count = SIZES[name][3]
+    strips = [(source, source_way) if i % 2 == 0 else (drain, drain_way) for i in range(fingers_count + 1)]
+    return strips, [(gate, side)] * fingers_count
+
+
+def place(drawing, name, x, y0, strips, gates, mirrored=False, stub=None):
+    """A device centred on x, its diffusion from y0 up; mirrored reverses the strips.
+
+    Returns its pins and its diffusion's box."""
+    kind, width, length, nf = SIZES[name]
+    if mirrored:
+        strips, gates = strips[::-1], gates[::-1]
+    x0 = x - extent(len(gates), length) / 2
+    pins = fingers(drawing, x0, y0, kind, width / nf, length, strips, gates, stub)
+    return pins, (x0, y0, x0 + extent(len(gates), length), y0 + width / nf)
+
+
+def around(boxes, dx=0.6, dy=1.05):
+    """A box around diffusion boxes, with room for the gate bars."""
+    return (min(b[0] for b in boxes) - dx, min(b[1] for b in boxes) - dy,
+            max(b[2] for b in boxes) + dx, max(b[3] for b in boxes) + dy)
 
 
 def ring(drawing, x0, y0, x1, y1, kind, net):
@@ -299,6 +353,17 @@ def ring(drawing, x0, y0, x1, y1, kind, net):
         pins.append(Pin(net, x, y1 + width, 1))
         pins.append(Pin(net, x, y0 - width, -1))
     return pins
+
+
+def strap(drawing, x0, x1, y, kind):
+    """A horizontal tap strip with li and met1 on it, centred on y, inside a ring of the same kind."""
+    implant = NSDM if kind == "n" else PSDM
+    drawing.box(TAP, x0, y - 0.205, x1, y + 0.205)
+    drawing.box(implant, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
+    drawing.box(LI, x0, y - 0.205, x1, y + 0.205)
+    drawing.box(MET1, x0, y - 0.205, x1, y + 0.205)
+    drawing.cuts(LICON, x0 + 0.1, y - 0.085, x1 - 0.1, y + 0.085, 0.17, 0.17)
+    drawing.cuts(MCON, x0 + 0.1, y - 0.085, x1 - 0.1, y + 0.085, 0.17, 0.19)
 
 
 def mim(drawing, x0, y0, name):
@@ -398,10 +463,208 @@ def cmfb():
         drawing.via3(x, box[3] + 1.8)
         trunk(drawing, top, x, middle, reach=box[3] + 1.8)
 
+    drawing.check()
     for channel in (low, middle, high):
         channel.draw()
     for net in PORTS["cmfb"].split():
         channel = next(channel for channel in (low, middle, high) if net in channel.tracks)
+        drawing.label(MET2, channel.spans[net][0], channel.y(net), net)
+    return drawing.cell
+
+
+def stack(drawing, x, y, top=MET3):
+    """Vias from met1 at (x, y) up to met3, or to met4."""
+    drawing.via1(x, y)
+    drawing.via2(x, y)
+    if top == MET4:
+        drawing.via3(x, y)
+        drawing.box(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def ota1():
+    drawing = Drawing("ota1")
+    pins = {}
+
+    # channels and rows from the top down: pfets on vdd, their own-well pfets, nfets on vss, compensation
+    top_channel = Channel.below(drawing, 0, ["outp", "gpp", "qp", "vbp1", "vbn2", "tail", "vfn", "cmref",
+                                             "vbp2", "gpn", "outn"])
+    pfet_ring_top = top_channel.bottom - 0.9
+    upper_y = pfet_ring_top - 0.29 - 1.05 - max(SIZES[name][1] / SIZES[name][3] for name in ("XMB2", "XM0"))
+
+    # vdd pfets, sources down to the vdd channel
+    upper = [
+        ("XMOP1", -22, plain("XMOP1", "vdd", "outp", "gpp")),
+        ("XMB9", -16, plain("XMB9", "vdd", "qp", "qp")),
+        ("XMB2", -12.5, plain("XMB2", "vdd", "vbp1", "vbp1")),
+        ("XMB3", -8.5, plain("XMB3", "vdd", "vbn2", "vbp1")),
+        ("XM0", 0, plain("XM0", "vdd", "tail", "vbp1")),
+        ("XMB10", 8.5, plain("XMB10", "vdd", "vfn", "vbp1")),
+        ("XMR0", 12.5, plain("XMR0", "vdd", "cmref", "vbp1")),
+        ("XMB6", 16, plain("XMB6", "vdd", "vbp2", "vbp2")),
+        ("XMOP2", 22, plain("XMOP2", "vdd", "outn", "gpn")),
+    ]
+    boxes = []
+    for name, x, (strips, gates) in upper:
+        found, box = place(drawing, name, x, upper_y, strips, gates)
+        pins[name] = found
+        boxes.append(box)
+    vdd_channel = Channel.below(drawing, upper_y - 0.8, ["vdd"], wide=["vdd"])
+
+    # top sources, interdigitated about the axis, and the cmc mirror's diode; sources up
+    lower_top = vdd_channel.bottom - 0.8
+    sources = [("topp", -1), ("vdd", 1), ("topn", -1), ("vdd", 1)] * 2 + [("topp", -1)]
+    found, box = place(drawing, "XM9", 0, lower_top - SIZES["XM9"][1] / SIZES["XM9"][3], sources,
+                       [("vbpc", -1)] * 8)
+    pins["XM9"] = found
+    boxes.append(box)
+    strips, gates = plain("XMPD", "vdd", "vbpc", "vbpc", source_way=1, drain_way=-1, side=-1)
+    found, box = place(drawing, "XMPD", -11.835, lower_top - SIZES["XMPD"][1] / SIZES["XMPD"][3], strips, gates)
+    pins["XMPD"] = found
+    boxes.append(box)
+    pfet_box = around(boxes, dx=1.5)
+    pfet_box = (pfet_box[0], pfet_box[1], pfet_box[2], pfet_ring_top - 0.29)
+    ring(drawing, *pfet_box, "n", "vdd")
+
+    # The tall diffusions sit up to 15 um from the ring, so a strap under the vdd track keeps them
+    # inside the latch-up distance. Only vdd stubs cross it.
+    strap(drawing, pfet_box[0], pfet_box[2], vdd_channel.y("vdd"), "n")
+    for x in (pfet_box[0] - 0.145, pfet_box[2] + 0.145):
+        vdd_channel.tie("vdd", x)
+    source_channel = Channel.below(drawing, pfet_box[1] - 0.29 - 0.18 - 0.7, ["vbpc", "topp", "topn"])
+    link(pins["XMPD"] + pins["XM9"] + [pin for name, *_ in upper for pin in pins[name]],
+         top_channel, vdd_channel, source_channel)
+
+    # pfets in wells of their own: cascodes, floating pair, input pair, each with its body ring
+    well_top = Channel.below(drawing, source_channel.bottom - 1.0,
+                             ["qp", "vfp", "gpp", "topp", "vbp2", "tail", "inp", "topn", "gpn"])
+    well_high = well_top.bottom - 0.7 - 0.18 - 0.29 - 1.05
+    pair_strips = [("foldp", -1), ("foldp", -1)] + [
+        (net, -1 if net != "tail" else 1)
+        for net in ["tail", "foldn", "tail", "foldp", "tail", "foldn", "tail", "foldp", "tail", "foldn", "tail"]
+    ] + [("foldp", -1), ("foldp", -1)]
+    inp, inn, dummy = ("inp", 1), ("inn", -1), ("foldp", -1)
+    pair_gates = [dummy, inp, inn, inn, inp, inp, inn, inn, inp, inp, inn, inn, inp, dummy]
+    wells = [
+        ("XMB8", -32, plain("XMB8", "qp", "vfp", "vfp", source_way=1, drain_way=-1), "qp", False),
+        ("XMFP", -25.5, plain("XMFP", "gpp", "gnp", "vfp", source_way=1, drain_way=-1), "gpp", False),
+        ("XM7", -17, plain("XM7", "topp", "gpp", "vbp2", source_way=1, drain_way=-1), "topp", False),
+        ("XM1", 0, (pair_strips, pair_gates), "tail", False),
+        ("XM8", 17, plain("XM8", "topn", "gpn", "vbp2", source_way=1, drain_way=-1), "topn", True),
+        ("XMFP2", 25.5, plain("XMFP2", "gpn", "gnn", "vfp", source_way=1, drain_way=-1), "gpn", True),
+    ]
+    well_low = well_high
+    well_pins = []
+    for name, x, (strips, gates), body, mirrored in wells:
+        kind, width, length, nf = SIZES[name]
+        found, box = place(drawing, name, x, well_high - width / nf, strips, gates, mirrored)
+        inner = around([box])
+        well_low = min(well_low, inner[1])
+        well_pins += found + [pin for pin in ring(drawing, *inner, "n", body) if pin.way > 0]
+    well_bottom = Channel.below(drawing, well_low - 0.29 - 0.18 - 0.7,
+                                ["vfp", "gnp", "gpp", "foldp", "inn", "foldn", "gpn", "gnn"])
+    link(well_pins, well_top, well_bottom)
+
+    # nfets: bias, output, floating and cascode devices, sources down to the vss channel
+    nfet_top = Channel.below(drawing, well_bottom.bottom - 1.0,
+                             ["outp", "gnp", "gpp", "vfn", "foldp", "vbn2", "qn", "vbpc", "cmc", "cmref",
+                              "ibias", "vbp1", "vbp2", "vfp", "foldn", "gpn", "gnn", "outn"])
+    nfet_ring_top = nfet_top.bottom - 0.7
+    middle_y = nfet_ring_top - 0.29 - 1.05 - SIZES["XMB0"][1]
+    middle = [
+        ("XMB5", -41.29, plain("XMB5", "vss", "vbp2", "ibias"), False),
+        ("XMB0", -28.63, plain("XMB0", "vss", "ibias", "ibias"), False),
+        ("XMON1", -20.3, plain("XMON1", "vss", "outp", "gnp"), False),
+        ("XMFN", -16.73, plain("XMFN", "gnp", "gpp", "vfn", source_way=1), False),
+        ("XM5", -13.15, plain("XM5", "foldp", "gnp", "vbn2", source_way=1), False),
+        ("XMB4", -8.82, plain("XMB4", "vss", "vbn2", "vbn2"), False),
+        ("XMB12", -5.41, plain("XMB12", "vss", "qn", "qn"), False),
+        ("XMB11", -2.75, plain("XMB11", "qn", "vfn", "vfn", source_way=1), False),
+        ("XMC", 1.66, plain("XMC", "vss", "vbpc", "cmc"), False),
+        ("XMR1", 7.82, plain("XMR1", "vss", "cmref", "cmref"), False),
+        ("XM6", 13.15, plain("XM6", "foldn", "gnn", "vbn2", source_way=1), True),
+        ("XMFN2", 16.73, plain("XMFN2", "gnn", "gpn", "vfn", source_way=1), True),
+        ("XMON2", 20.3, plain("XMON2", "vss", "outn", "gnn"), True),
+        ("XMB1", 28.63, plain("XMB1", "vss", "vbp1", "ibias"), False),
+        ("XMB7", 41.29, plain("XMB7", "vss", "vfp", "ibias"), False),
+    ]
+    boxes = []
+    nfet_pins = []
+    for name, x, (strips, gates), mirrored in middle:
+        found, box = place(drawing, name, x, middle_y, strips, gates, mirrored)
+        nfet_pins += found
+        boxes.append(box)
+    vss_channel = Channel.below(drawing, middle_y - 0.8, ["vss"], wide=["vss"])
+
+    # fold sinks, interdigitated about the axis
+    sink_width = SIZES["XM3"][1] / SIZES["XM3"][3]
+    sink_y = vss_channel.bottom - 0.8 - sink_width
+    drains = ["foldp", "foldn"] * 4
+    sink_strips = [(drains[i // 2], -1) if i % 2 == 0 else ("vss", 1) for i in range(15)]
+    found, box = place(drawing, "XM3", 0, sink_y, sink_strips, [("ibias", -1)] * 14)
+    nfet_pins += found
+    boxes.append(box)
+    nfet_box = around(boxes, dx=1.5)
+    nfet_box = (nfet_box[0], nfet_box[1], nfet_box[2], nfet_ring_top - 0.29)
+    ring(drawing, *nfet_box, "p", "vss")
+    strap(drawing, nfet_box[0], nfet_box[2], vss_channel.y("vss"), "p")
+    for x in (nfet_box[0] - 0.145, nfet_box[2] + 0.145):
+        vss_channel.tie("vss", x)
+    sink_channel = Channel.below(drawing, nfet_box[1] - 0.29 - 0.7, ["foldp", "foldn", "ibias"])
+    link(nfet_pins, nfet_top, vss_channel, sink_channel)
+
+    # Miller capacitors beside the axis, nulling resistors outside them
+    cap_top = sink_channel.bottom - 3.0
+    cap_length = SIZES["XCC1"][2]
+    resistor_pins = {}
+    for name, resistor, x, out, zero, gate, mirrored in (("XCC1", "XRZ1", -8.5, "outp", "zp", "gnp", False),
+                                                         ("XCC2", "XRZ2", 8.5, "outn", "zn", "gnn", True)):
+        width = SIZES[name][1]
+        x0 = x - width if not mirrored else x
+        box = mim(drawing, x0, cap_top - cap_length, name)
+        side = -1 if not mirrored else 1
+        center = x + side * (width + 4.5)
+        head_top, head_bottom = hipo(drawing, center - 0.5, cap_top - 2.16 - SIZES[resistor][2], resistor, out, zero)
+        resistor_pins[out] = head_top
+        stack(drawing, head_top.x, head_top.y - 1.0)
+        stack(drawing, head_bottom.x, head_bottom.y + 1.0, top=MET4)
+        edge = box[2] - 0.1 if not mirrored else box[0] + 0.1
+        drawing.box(MET4, head_bottom.x, head_bottom.y + 0.7, edge, head_bottom.y + 1.3)
+        trunk(drawing, gate, x + side * 15.5, well_bottom, nfet_top, reach=box[3])
+
+    # trunks between channels; the p side's x mirrored for the n side
+    paired = [
+        ("gpp", "gpn", 20, [top_channel, well_top, well_bottom, nfet_top]),
+        ("topp", "topn", 11, [source_channel, well_top]),
+        ("foldp", "foldn", 7, [well_bottom, nfet_top, sink_channel]),
+    ]
+    for left, right, x, channels in paired:
+        trunk(drawing, left, -x, *channels)
+        trunk(drawing, right, x, *channels)
+    for net in ("outp", "outn"):
+        x = resistor_pins[net].x
+        trunk(drawing, net, x, top_channel, nfet_top, reach=resistor_pins[net].y - 1.0)
+    shared = [
+        ("vbp2", -36, [top_channel, well_top, nfet_top]),
+        ("vfp", -29, [well_top, well_bottom, nfet_top]),
+        ("qp", -14, [top_channel, well_top]),
+        ("vbn2", -5, [top_channel, nfet_top]),
+        ("vbpc", -2, [source_channel, nfet_top]),
+        ("tail", 1, [top_channel, well_top]),
+        ("ibias", 2.5, [nfet_top, sink_channel]),
+        ("vfn", 4, [top_channel, nfet_top]),
+        ("cmref", 10, [top_channel, nfet_top]),
+        ("vbp1", 30, [top_channel, nfet_top]),
+    ]
+    for net, x, channels in shared:
+        trunk(drawing, net, x, *channels)
+
+    drawing.check()
+    channels = [top_channel, vdd_channel, source_channel, well_top, well_bottom, nfet_top, vss_channel,
+                sink_channel]
+    for channel in channels:
+        channel.draw()
+    for net in PORTS["ota1"].split():
+        channel = next(channel for channel in channels if net in channel.tracks)
         drawing.label(MET2, channel.spans[net][0], channel.y(net), net)
     return drawing.cell
 
@@ -412,7 +675,7 @@ def main():
     args = parser.parse_args()
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
-    for build in (cmfb,):
+    for build in (cmfb, ota1):
         cell = build()
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell)

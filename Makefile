@@ -1,13 +1,14 @@
 # Cellsense modulator: generated files, tests and sign-off
 PYTHON ?= python3
 CONFIG := signoff/modulator.toml
+LAYOUT_CONFIG := signoff/ota1.toml
 VENV := build/venv
 
-.PHONY: all build decks sizing layout setup test pytest signoff pending main clean
+.PHONY: all build decks sizing layout pictures setup test pytest signoff pending main clean
 
 all: build
 
-build: decks
+build: decks layout
 
 # stability decks, typed out by their generator; signoff compares them with bench/
 decks: build/decks/stb1.sp build/decks/stb2.sp
@@ -20,9 +21,14 @@ sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
 
-# first OTA and CMFB layouts, drawn by gdstk
+# first OTA and CMFB layouts, drawn by gdstk, and their pictures (KLayout's Python)
 layout:
 	$(PYTHON) layout/ota1.py --out build/gds
+
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+pictures: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/ota1.gds doc/ota1_layout.png
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/cmfb.gds doc/cmfb_layout.png --width 1000
 
 # Python environment for a clean machine
 setup:
@@ -32,13 +38,14 @@ setup:
 # the project's tests, then sign-off, then what is still open
 test: build
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run $(LAYOUT_CONFIG); layout=$$?; signoff run $(CONFIG); status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; [ $$layout -eq 0 ] || exit $$layout; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run $(LAYOUT_CONFIG); layout=$$?; signoff run $(CONFIG) && exit $$layout
 
 pending:
 	@echo "signoff/pending:"

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError, deck, digital, margins, noise, spectrum, transient, wrdata
+from . import MeasurementError, deck, digital, gain, margins, noise, spectrum, transient, wrdata
 
 BREAK_FSTOP = 10e9
 BAND_LOW, BAND_HIGH = 30.0, 8e3
@@ -217,9 +217,26 @@ def noise1(folder, deck_path):
         print(f"output flicker density {value:.3g} V/rtHz at {BAND_LOW:g} Hz from {name}", file=sys.stderr)
 
 
+def gain1(folder, deck_path):
+    values = deck.params(deck_path)
+    swing, = deck.need(values, "swing")
+    sweep = wrdata.read(folder / "gain.txt", minimum_rows=20)
+    target = wrdata.column(sweep, "v-sweep")
+    output = wrdata.column(sweep, "v(outp)") - wrdata.column(sweep, "v(outn)")
+    difference = wrdata.column(sweep, "v(inp)") - wrdata.column(sweep, "v(inn)")
+    if np.max(np.abs(output - target)) > 1e-3:
+        raise MeasurementError("the output difference strayed more than 1 mV from the servo's target")
+    inside = np.abs(target) <= 2 * swing + 1e-9
+    if np.min(target[inside]) > -2 * swing + 1e-6 or np.max(target[inside]) < 2 * swing - 1e-6:
+        raise MeasurementError(f"the sweep does not reach an output difference of ±{2 * swing:g} V")
+    show("dc_gain_db", gain.decibels(gain.least_gain(output[inside], difference[inside], 0.1)))
+    middle = np.argmin(np.abs(target))
+    show("input_offset_uv", 1e6 * difference[middle])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["stb", "dc", "sine", "settle", "offset", "startup", "testmode", "noise1"])
+    parser.add_argument("bench", choices=["stb", "dc", "sine", "settle", "offset", "startup", "testmode", "noise1", "gain1"])
     parser.add_argument("deck", help="the bench's deck, for its parameters")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
     options = parser.parse_args(argv)

@@ -8,7 +8,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 # layers shown, bottom up; implants and markers would hide the devices
-SHOWN = ["64/20", "65/20", "65/44", "66/20", "67/20", "68/20", "69/20", "70/20", "89/44", "71/20"]
+SHOWN = ["64/20", "65/20", "65/44", "66/20", "67/20", "68/20", "69/20", "70/20", "89/44", "71/20", "69/5"]
 
 
 def main():
@@ -32,18 +32,20 @@ def main():
     if shown == 0:
         raise SystemExit(f"none of the layers to show is in {args.gds}")
     view.max_hier()
-    view.zoom_fit()
+    drawn = view.active_cellview().cell.dbbox()
+    margin = 0.04 * drawn.width()
+    box = db.DBox(drawn.left - margin, drawn.bottom - margin, drawn.right + margin, drawn.top + 2 * margin)
+    view.zoom_box(box)
 
-    box = view.box()
     caption = lay.Annotation()
     caption.style = lay.Annotation.StyleLine
     caption.outline = lay.Annotation.OutlineDiag
     caption.fmt = f"{Path(args.gds).stem}: generated from {args.gds} by layout/picture.py"
-    caption.p1 = db.DPoint(box.left, box.top)
-    caption.p2 = db.DPoint(box.left, box.top)
+    caption.p1 = db.DPoint(drawn.left, drawn.top + 1.2 * margin)
+    caption.p2 = caption.p1
     view.insert_annotation(caption)
 
-    height = int(args.width * box.height() / box.width()) + 40
+    height = int(args.width * box.height() / box.width())
     view.save_image(args.png, args.width, height)
 
 

@@ -1,6 +1,6 @@
 * gain1: first OTA's DC differential gain over its output swing, with the CMFB's DC relation
 .param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5
-.param vcmi={vdd/3} ibias=10u servo=1000 swing=0.45
+.param vcmi={vdd/3} ibias=10u servo=10 swing=0.45
 
 Vdd vdd 0 {vdd}
 Ib vdd ibias {ibias}

@@ -91,14 +91,14 @@ class Drawing:
         self.trunks = []
 
     def check(self):
-        """Stubs and trunks of different nets must not touch, nor vias of one net crowd each other."""
+        """Stubs and trunks of different nets must keep apart."""
         for kind, wires, reach in (("stub", self.stubs, 0.40), ("trunk", self.trunks, 0.7)):
             for i, (x, low, high, net) in enumerate(wires):
                 for other_x, other_low, other_high, other_net in wires[i + 1:]:
                     if low > other_high + 0.4 or other_low > high + 0.4:
                         continue
                     gap = abs(x - other_x)
-                    if (net != other_net and gap < reach) or (net == other_net and 0.01 < gap < 0.35):
+                    if net != other_net and gap < reach:
                         raise ValueError(f"{kind}s of {net} and {other_net} at x = {x:.3f} and {other_x:.3f}")
 
     def box(self, layer, x0, y0, x1, y1):
@@ -153,6 +153,7 @@ class Channel:
         self.drawing = drawing
         self.tracks = {}
         self.spans = {}
+        self.vias = {}
         for net in nets:
             width = 0.5 if net in wide else TRACK
             self.tracks[net] = (snap(y + width / 2), width)
@@ -187,7 +188,14 @@ class Channel:
             raise ValueError(f"track {pin.net} lies behind the pin at x = {pin.x}")
         self.drawing.box(MET1, pin.x - 0.115, pin.y, pin.x + 0.115, y)
         self.drawing.stubs.append((pin.x, min(pin.y, y), max(pin.y, y), pin.net))
-        self.drawing.via1(pin.x, y)
+        vias = self.vias.setdefault(pin.net, [])
+        near = [x for x in vias if abs(x - pin.x) < 0.45]
+        if near:
+            # Stubs from both sides of a channel can land too close for two vias: share the via.
+            self.drawing.box(MET1, min(near[0], pin.x) - 0.13, y - 0.16, max(near[0], pin.x) + 0.13, y + 0.16)
+        else:
+            self.drawing.via1(pin.x, y)
+            vias.append(pin.x)
         self.reach(pin.net, pin.x)
 
     def draw(self):
@@ -296,6 +304,16 @@ def extent(count, length):
     return count * (length + STRIP) + STRIP
 
 
+def outward(names, start, gap):
+    """Centres of devices packed away from the axis, the first one gap beyond start."""
+    centres, edge = [], start
+    for name in names:
+        width = extent(SIZES[name][3], SIZES[name][2])
+        centres.append(edge + gap + width / 2)
+        edge += gap + width
+    return centres
+
+
 def device(drawing, x0, y0, name, strips, gates, stub=None):
     """A single device from the size table, fingers drawn side by side."""
     kind, width, length, nf = SIZES[name]
@@ -307,6 +325,27 @@ def plain(name, source, drain, gate, source_way=-1, drain_way=1, side=1):
     fingers_count = SIZES[name][3]
     strips = [(source, source_way) if i % 2 == 0 else (drain, drain_way) for i in range(fingers_count + 1)]
     return strips, [(gate, side)] * fingers_count
+
+
+def centroid_pair(count):
+    """Strips and gates of the input pair, count fingers each (an even count), common-centroid as
+    A BB AA .. BB A with a dummy at each end, shorted to the foldp strip beside it."""
+    order = ["A"] + ["B", "B", "A", "A"] * ((count - 2) // 2) + ["B", "B", "A"]
+    drains = {"A": "foldp", "B": "foldn"}
+    inputs = {"A": ("inp", 1), "B": ("inn", -1)}
+    strips = [("foldp", -1), ("foldp", -1)]
+    for left, right in zip(order, order[1:]):
+        strips.append((drains[left], -1) if left == right else ("tail", 1))
+    strips += [("foldp", -1), ("foldp", -1)]
+    gates = [("foldp", -1)] + [inputs[unit] for unit in order] + [("foldp", -1)]
+    return strips, gates
+
+
+def interdigitated(count, first, second, common, drain_way, common_way):
+    """Strips of two devices of count fingers each sharing their sources: drains first, second,
+    first, .. with a common strip between each, so that each inner drain serves two fingers."""
+    drains = [first, second] * (count // 2 + 1)
+    return [(drains[i // 2], drain_way) if i % 2 == 0 else (common, common_way) for i in range(2 * count + 1)]
 
 
 def place(drawing, name, x, y0, strips, gates, mirrored=False, stub=None):
@@ -491,17 +530,22 @@ def ota1():
     pfet_ring_top = top_channel.bottom - 0.9
     upper_y = pfet_ring_top - 0.29 - 1.05 - max(SIZES[name][1] / SIZES[name][3] for name in ("XMB2", "XM0"))
 
-    # vdd pfets, sources down to the vdd channel
+    # vdd pfets, sources down to the vdd channel: the tail source on the axis, bias beside it, the
+    # output devices outermost
+    half = extent(SIZES["XM0"][3], SIZES["XM0"][2]) / 2
+    left = outward(["XMB3", "XMB2", "XMB9", "XMOP1"], half, 2.0)
+    right = outward(["XMB10", "XMR0", "XMB6", "XMOP2"], half, 2.0)
+    output = max(left[-1], right[-1])
     upper = [
-        ("XMOP1", -22, plain("XMOP1", "vdd", "outp", "gpp")),
-        ("XMB9", -16, plain("XMB9", "vdd", "qp", "qp")),
-        ("XMB2", -12.5, plain("XMB2", "vdd", "vbp1", "vbp1")),
-        ("XMB3", -8.5, plain("XMB3", "vdd", "vbn2", "vbp1")),
+        ("XMOP1", -output, plain("XMOP1", "vdd", "outp", "gpp")),
+        ("XMB9", -left[2], plain("XMB9", "vdd", "qp", "qp")),
+        ("XMB2", -left[1], plain("XMB2", "vdd", "vbp1", "vbp1")),
+        ("XMB3", -left[0], plain("XMB3", "vdd", "vbn2", "vbp1")),
         ("XM0", 0, plain("XM0", "vdd", "tail", "vbp1")),
-        ("XMB10", 8.5, plain("XMB10", "vdd", "vfn", "vbp1")),
-        ("XMR0", 12.5, plain("XMR0", "vdd", "cmref", "vbp1")),
-        ("XMB6", 16, plain("XMB6", "vdd", "vbp2", "vbp2")),
-        ("XMOP2", 22, plain("XMOP2", "vdd", "outn", "gpn")),
+        ("XMB10", right[0], plain("XMB10", "vdd", "vfn", "vbp1")),
+        ("XMR0", right[1], plain("XMR0", "vdd", "cmref", "vbp1")),
+        ("XMB6", right[2], plain("XMB6", "vdd", "vbp2", "vbp2")),
+        ("XMOP2", output, plain("XMOP2", "vdd", "outn", "gpn")),
     ]
     boxes = []
     for name, x, (strips, gates) in upper:
@@ -510,15 +554,17 @@ def ota1():
         boxes.append(box)
     vdd_channel = Channel.below(drawing, upper_y - 0.8, ["vdd"], wide=["vdd"])
 
-    # top sources, interdigitated about the axis, and the cmc mirror's diode; sources up
+    # top sources, interdigitated about the axis, and the cmc mirror's diode; sources up. The right
+    # side is left empty for the top sources' split into fixed and controlled devices.
     lower_top = vdd_channel.bottom - 0.8
-    sources = [("topp", -1), ("vdd", 1), ("topn", -1), ("vdd", 1)] * 2 + [("topp", -1)]
-    found, box = place(drawing, "XM9", 0, lower_top - SIZES["XM9"][1] / SIZES["XM9"][3], sources,
-                       [("vbpc", -1)] * 8)
+    count = SIZES["XM9"][3]
+    sources = interdigitated(count, "topp", "topn", "vdd", -1, 1)
+    found, box = place(drawing, "XM9", 0, lower_top - SIZES["XM9"][1] / count, sources, [("vbpc", -1)] * 2 * count)
     pins["XM9"] = found
     boxes.append(box)
     strips, gates = plain("XMPD", "vdd", "vbpc", "vbpc", source_way=1, drain_way=-1, side=-1)
-    found, box = place(drawing, "XMPD", -11.835, lower_top - SIZES["XMPD"][1] / SIZES["XMPD"][3], strips, gates)
+    x = -outward(["XMPD"], box[2], 3.0)[0]
+    found, box = place(drawing, "XMPD", x, lower_top - SIZES["XMPD"][1] / SIZES["XMPD"][3], strips, gates)
     pins["XMPD"] = found
     boxes.append(box)
     pfet_box = around(boxes, dx=1.5)
@@ -538,19 +584,16 @@ def ota1():
     well_top = Channel.below(drawing, source_channel.bottom - 1.0,
                              ["qp", "vfp", "gpp", "topp", "vbp2", "tail", "inp", "topn", "gpn"])
     well_high = well_top.bottom - 0.7 - 0.18 - 0.29 - 1.05
-    pair_strips = [("foldp", -1), ("foldp", -1)] + [
-        (net, -1 if net != "tail" else 1)
-        for net in ["tail", "foldn", "tail", "foldp", "tail", "foldn", "tail", "foldp", "tail", "foldn", "tail"]
-    ] + [("foldp", -1), ("foldp", -1)]
-    inp, inn, dummy = ("inp", 1), ("inn", -1), ("foldp", -1)
-    pair_gates = [dummy, inp, inn, inn, inp, inp, inn, inn, inp, inp, inn, inn, inp, dummy]
+    pair_strips, pair_gates = centroid_pair(SIZES["XM1"][3])
+    # 4.5 um between diffusions holds two rings and the well spacing
+    side = outward(["XM7", "XMFP", "XMB8"], extent(len(pair_gates), SIZES["XM1"][2]) / 2, 4.5)
     wells = [
-        ("XMB8", -32, plain("XMB8", "qp", "vfp", "vfp", source_way=1, drain_way=-1), "qp", False),
-        ("XMFP", -25.5, plain("XMFP", "gpp", "gnp", "vfp", source_way=1, drain_way=-1), "gpp", False),
-        ("XM7", -17, plain("XM7", "topp", "gpp", "vbp2", source_way=1, drain_way=-1), "topp", False),
+        ("XMB8", -side[2], plain("XMB8", "qp", "vfp", "vfp", source_way=1, drain_way=-1), "qp", False),
+        ("XMFP", -side[1], plain("XMFP", "gpp", "gnp", "vfp", source_way=1, drain_way=-1), "gpp", False),
+        ("XM7", -side[0], plain("XM7", "topp", "gpp", "vbp2", source_way=1, drain_way=-1), "topp", False),
         ("XM1", 0, (pair_strips, pair_gates), "tail", False),
-        ("XM8", 17, plain("XM8", "topn", "gpn", "vbp2", source_way=1, drain_way=-1), "topn", True),
-        ("XMFP2", 25.5, plain("XMFP2", "gpn", "gnn", "vfp", source_way=1, drain_way=-1), "gpn", True),
+        ("XM8", side[0], plain("XM8", "topn", "gpn", "vbp2", source_way=1, drain_way=-1), "topn", True),
+        ("XMFP2", side[1], plain("XMFP2", "gpn", "gnn", "vfp", source_way=1, drain_way=-1), "gpn", True),
     ]
     well_low = well_high
     well_pins = []
@@ -570,22 +613,26 @@ def ota1():
                               "ibias", "vbp1", "vbp2", "vfp", "foldn", "gpn", "gnn", "outn"])
     nfet_ring_top = nfet_top.bottom - 0.7
     middle_y = nfet_ring_top - 0.29 - 1.05 - SIZES["XMB0"][1]
+    bias = outward(["XMB4", "XMB12", "XMB11", "XMC", "XMR1"], -1.5, 1.5)
+    half = (bias[-1] + extent(1, SIZES["XMR1"][2]) / 2) / 2
+    bias = [x - half for x in bias]
+    side = outward(["XM5", "XMFN", "XMON1", "XMB0", "XMB5"], half, 2.0)
     middle = [
-        ("XMB5", -41.29, plain("XMB5", "vss", "vbp2", "ibias"), False),
-        ("XMB0", -28.63, plain("XMB0", "vss", "ibias", "ibias"), False),
-        ("XMON1", -20.3, plain("XMON1", "vss", "outp", "gnp"), False),
-        ("XMFN", -16.73, plain("XMFN", "gnp", "gpp", "vfn", source_way=1), False),
-        ("XM5", -13.15, plain("XM5", "foldp", "gnp", "vbn2", source_way=1), False),
-        ("XMB4", -8.82, plain("XMB4", "vss", "vbn2", "vbn2"), False),
-        ("XMB12", -5.41, plain("XMB12", "vss", "qn", "qn"), False),
-        ("XMB11", -2.75, plain("XMB11", "qn", "vfn", "vfn", source_way=1), False),
-        ("XMC", 1.66, plain("XMC", "vss", "vbpc", "cmc"), False),
-        ("XMR1", 7.82, plain("XMR1", "vss", "cmref", "cmref"), False),
-        ("XM6", 13.15, plain("XM6", "foldn", "gnn", "vbn2", source_way=1), True),
-        ("XMFN2", 16.73, plain("XMFN2", "gnn", "gpn", "vfn", source_way=1), True),
-        ("XMON2", 20.3, plain("XMON2", "vss", "outn", "gnn"), True),
-        ("XMB1", 28.63, plain("XMB1", "vss", "vbp1", "ibias"), False),
-        ("XMB7", 41.29, plain("XMB7", "vss", "vfp", "ibias"), False),
+        ("XMB5", -side[4], plain("XMB5", "vss", "vbp2", "ibias"), False),
+        ("XMB0", -side[3], plain("XMB0", "vss", "ibias", "ibias"), False),
+        ("XMON1", -side[2], plain("XMON1", "vss", "outp", "gnp"), False),
+        ("XMFN", -side[1], plain("XMFN", "gnp", "gpp", "vfn", source_way=1), False),
+        ("XM5", -side[0], plain("XM5", "foldp", "gnp", "vbn2", source_way=1), False),
+        ("XMB4", bias[0], plain("XMB4", "vss", "vbn2", "vbn2"), False),
+        ("XMB12", bias[1], plain("XMB12", "vss", "qn", "qn"), False),
+        ("XMB11", bias[2], plain("XMB11", "qn", "vfn", "vfn", source_way=1), False),
+        ("XMC", bias[3], plain("XMC", "vss", "vbpc", "cmc"), False),
+        ("XMR1", bias[4], plain("XMR1", "vss", "cmref", "cmref"), False),
+        ("XM6", side[0], plain("XM6", "foldn", "gnn", "vbn2", source_way=1), True),
+        ("XMFN2", side[1], plain("XMFN2", "gnn", "gpn", "vfn", source_way=1), True),
+        ("XMON2", side[2], plain("XMON2", "vss", "outn", "gnn"), True),
+        ("XMB1", side[3], plain("XMB1", "vss", "vbp1", "ibias"), False),
+        ("XMB7", side[4], plain("XMB7", "vss", "vfp", "ibias"), False),
     ]
     boxes = []
     nfet_pins = []
@@ -596,11 +643,10 @@ def ota1():
     vss_channel = Channel.below(drawing, middle_y - 0.8, ["vss"], wide=["vss"])
 
     # fold sinks, interdigitated about the axis
-    sink_width = SIZES["XM3"][1] / SIZES["XM3"][3]
-    sink_y = vss_channel.bottom - 0.8 - sink_width
-    drains = ["foldp", "foldn"] * 4
-    sink_strips = [(drains[i // 2], -1) if i % 2 == 0 else ("vss", 1) for i in range(15)]
-    found, box = place(drawing, "XM3", 0, sink_y, sink_strips, [("ibias", -1)] * 14)
+    count = SIZES["XM3"][3]
+    sink_y = vss_channel.bottom - 0.8 - SIZES["XM3"][1] / count
+    sink_strips = interdigitated(count, "foldp", "foldn", "vss", -1, 1)
+    found, box = place(drawing, "XM3", 0, sink_y, sink_strips, [("ibias", -1)] * 2 * count)
     nfet_pins += found
     boxes.append(box)
     nfet_box = around(boxes, dx=1.5)

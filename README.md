@@ -41,7 +41,7 @@ The first integrator samples the input on 2 pF capacitors (Cs1, cap_mim_m3_1) in
 
 ## Results
 
-All figures below come from schematic simulations (no layout is drawn yet), made by `signoff sim signoff/modulator.toml BENCH --corner CORNER` on 2026-12-25 with the sources of this commit. A dash means the row is judged at tt only. Rows that miss are on `signoff/pending`.
+All figures below come from schematic simulations made before the first OTA and the CMFB were drawn, by `signoff sim signoff/modulator.toml BENCH --corner CORNER` on 2026-12-25, with the blocks' wire-load estimates in place. The models configuration now simulates the extracted OTA1 and CMFB (see Layout below), so these rows are due to be run again. A dash means the row is judged at tt only. Rows that miss are on `signoff/pending`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -73,13 +73,39 @@ Power is judged at tt only; the other corners are shown in brackets. The margin 
 
 The behavioural-model rows (sndr, model_agreement, and the dynamic_range stretch row) and the controller's rows wait for those parts; `signoff/pending` lists them.
 
+### Layout
+
+The first OTA and the CMFB are drawn by one gdstk script, `layout/ota1.py`, with every device size in a table at its top. `make layout` writes `build/gds/ota1.gds` and `build/gds/cmfb.gds`, and `make pictures` renders `doc/ota1_layout.png` and `doc/cmfb_layout.png` with KLayout's Python module.
+
+OTA1 is drawn in rows about a vertical axis. From the top: the vdd pfets (tail source on the axis, bias devices beside it, output pfets outermost), the top sources XM9 and XM10 interdigitated on the axis, the pfets that need wells of their own (input pair, cascodes, floating pair, each in its own n-tap ring), the nfets (cascodes, floating nfets, output nfets and bias), the sinks XM3 and XM4 interdigitated on the axis, and at the bottom the Miller capacitors with their nulling resistors outside them. The input pair is common-centroid (A BB AA BB AA BB A) with a shorted dummy at each end. Every device of the outp half has its mirror image on the outn side. An n-tap ring holds the vdd pfets and a p-tap ring the nfets, each with a strap through its middle to keep every diffusion within the latch-up distance of a tap.
+
+Wiring follows one pattern. Each source, drain and gate bar leaves its device as a vertical met1 stub to a horizontal met2 track of its net in the channel above or below the row, and met3 trunks join the channels. The MIM top plates are reached through met4. The CMFB holds its sense capacitors at the ends and the refresh capacitors between them, under four transmission-gate columns.
+
+`signoff run signoff/ota1.toml` checks both cells in KLayout's and Magic's DRC, in Magic and netgen LVS, and extracts them with capacitance only. Its one row is the DC differential gain of the extracted OTA1 (bench `gain1`), taken as the smallest secant gain over 0.1 V steps while each output swings 0.45 V about vcm, with the CMFB's DC relation held by the bench.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| ota1_dc_gain | least DC gain over the swing (dB, extracted) | ≥ 70 | 85.5 | 90.2 | **69.2** | gain1 |
+
+The figures come from `signoff run signoff/ota1.toml`. The shortfall at ff_hot belongs to the circuit, because the schematic reads 69.2 dB there too (`signoff sim signoff/ota1.toml gain1 --corner ff_hot --schematic`). The first integrator's rows on the extracted OTA1 and CMFB at tt (`signoff sim signoff/modulator.toml BENCH --corner tt`, with the layout keys) compare with the same benches on the schematic without wire-load estimates as follows.
+
+| Figure | Schematic | Extracted | Bench |
+|---|---|---|---|
+| differential phase margin (deg) | 66.0 | 64.9 | stb1 |
+| common-mode phase margin (deg) | 72.8 | 71.7 | stb1 |
+| differential gain margin (dB) | 21.7 | 20.4 | stb1 |
+| common-mode gain margin (dB) | 28.1 | 25.9 | stb1 |
+| differential crossover (MHz) | 16.8 | 16.0 | stb1 |
+| frozen against clocked common modes (mV) | 3.62 | 4.27 | stb1 |
+| settling to 0.05% (ns) | 69.5 | 75.0 | settle1 |
+
 ### Cost of a period
 
 A whole-circuit period at tt costs 0.54 to 0.57 s of one core on the netlist that CI runs (about 390 MOSFETs; Gear integration, KLU and device bypass, as in the dc and sine decks). A 209-period copy of the sine deck took 112 s, and the sine bench itself, 4233 periods, took 39 min 57 s of one core (2397 s, 0.566 s a period) with up to seven other runs on the machine. The records were sized from this: the sine run stays under 45 minutes, and the dc bench's 521 periods take about 10 minutes a corner.
 
 ## Using it
 
-The project needs the `signoff` command (the project's sign-off, installed on this machine), ngspice 45, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with numpy and pytest (from PyPI). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on `signoff/pending`.
+The project needs the `signoff` command (the project's sign-off, installed on this machine), ngspice 45, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with numpy, pytest and gdstk (from PyPI), and KLayout's Python module for the layout pictures. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on `signoff/pending`.
 
     make setup && PATH=$PWD/build/venv/bin:$PATH make main    # the whole modulator on transistors at tt (dc and sine)
     make setup && PATH=$PWD/build/venv/bin:$PATH make test    # tests, then signoff run, then the open list
@@ -97,4 +123,5 @@ The project needs the `signoff` command (the project's sign-off, installed on th
 | sizing/ | gm/ID and gate-delay tables and the scripts that generate them |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | tests of the measurement code |
-| doc/ | design review and design-failure notes |
+| layout/ | the gdstk script that draws OTA1 and the CMFB, and the script that renders their pictures |
+| doc/ | design review, design-failure notes and the layout pictures |

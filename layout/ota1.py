@@ -314,12 +314,6 @@ def outward(names, start, gap):
     return centres
 
 
-def device(drawing, x0, y0, name, strips, gates, stub=None):
-    """A single device from the size table, fingers drawn side by side."""
-    kind, width, length, nf = SIZES[name]
-    return fingers(drawing, x0, y0, kind, width / nf, length, strips, gates, stub)
-
-
 def plain(name, source, drain, gate, source_way=-1, drain_way=1, side=1):
     """Strips and gates of one device, sources at both ends of an even count of fingers."""
     fingers_count = SIZES[name][3]
@@ -451,7 +445,6 @@ def cmfb():
     drawing = Drawing("cmfb")
     unit = SIZES["XCS"][1]
     gap = 2.4
-    switch_length = SIZES["XN"][2]
     columns = [
         (["vcm", "rtp", "outp"], ["ph1", "ph2"], False),
         (["cmref", "rbp", "cmc"], ["ph1", "ph2"], False),
@@ -472,24 +465,22 @@ def cmfb():
     nfet_box = (-1.2, nfet_y - 1.2, plates[-1][0][2] + 1.2, nfet_y + nfet_width + 1.2)
     middle = Channel(drawing, nfet_box[3] + 0.9,
                      ["ph1", "outp", "rtp", "vcm", "rbp", "cmref", "cmc", "rbn", "rtn", "outn", "ph2b"])
-    pfet_box = (-1.2, middle.top + 0.9, nfet_box[2], 0)
-    pfet_y = pfet_box[1] + 1.2
-    pfet_width = SIZES["XP"][1]
-    pfet_box = pfet_box[:3] + (pfet_y + pfet_width + 1.2,)
+    pfet_y = middle.top + 0.9 + 1.2
+    pfet_box = (-1.2, pfet_y - 1.2, nfet_box[2], pfet_y + SIZES["XP"][1] + 1.2)
     high = Channel(drawing, pfet_box[3] + 0.9, ["ph1b", "vdd"], wide=["vdd"])
 
     # transmission gates, each column's two switches sharing the middle strip
     pins = []
     for (box, _, _), (strips, phases, mirrored) in zip(plates, columns):
-        x0 = (box[0] + box[2]) / 2 - extent(2, switch_length) / 2
+        x = (box[0] + box[2]) / 2
         near, far = ("left", "right") if mirrored else ("right", "left")
         first, second = phases
         nfet_gates = [(first, 1 if first == "ph1" else -1), (second, 1 if second == "ph1" else -1)]
         pfet_gates = [(net + "b", side) for net, side in nfet_gates]
-        pins += device(drawing, x0, nfet_y, "XN", [(net, 1) for net in strips], nfet_gates,
-                       stub={"ph1": far, "ph2": far})
-        pins += device(drawing, x0, pfet_y, "XP", [(net, -1) for net in strips], pfet_gates,
-                       stub={"ph1b": near, "ph2b": near})
+        pins += place(drawing, "XN", x, nfet_y, [(net, 1) for net in strips], nfet_gates,
+                      stub={"ph1": far, "ph2": far})[0]
+        pins += place(drawing, "XP", x, pfet_y, [(net, -1) for net in strips], pfet_gates,
+                      stub={"ph1b": near, "ph2b": near})[0]
     pins += [pin for pin in ring(drawing, *nfet_box, "p", "vss") if pin.way < 0]
     pins += [pin for pin in ring(drawing, *pfet_box, "n", "vdd") if pin.way > 0]
     link(pins, middle, low, high)
@@ -522,7 +513,7 @@ def stack(drawing, x, y, top=MET3):
 
 def ota1():
     drawing = Drawing("ota1")
-    pins = {}
+    pfet_pins = []
 
     # channels and rows from the top down: pfets on vdd, their own-well pfets, nfets on vss, compensation
     top_channel = Channel.below(drawing, 0, ["outp", "gpp", "qp", "vbp1", "vbn2", "tail", "vfn", "cmref",
@@ -550,7 +541,7 @@ def ota1():
     boxes = []
     for name, x, (strips, gates) in upper:
         found, box = place(drawing, name, x, upper_y, strips, gates)
-        pins[name] = found
+        pfet_pins += found
         boxes.append(box)
     vdd_channel = Channel.below(drawing, upper_y - 0.8, ["vdd"], wide=["vdd"])
 
@@ -560,12 +551,12 @@ def ota1():
     count = SIZES["XM9"][3]
     sources = interdigitated(count, "topp", "topn", "vdd", -1, 1)
     found, box = place(drawing, "XM9", 0, lower_top - SIZES["XM9"][1] / count, sources, [("vbpc", -1)] * 2 * count)
-    pins["XM9"] = found
+    pfet_pins += found
     boxes.append(box)
     strips, gates = plain("XMPD", "vdd", "vbpc", "vbpc", source_way=1, drain_way=-1, side=-1)
     x = -outward(["XMPD"], box[2], 3.0)[0]
     found, box = place(drawing, "XMPD", x, lower_top - SIZES["XMPD"][1] / SIZES["XMPD"][3], strips, gates)
-    pins["XMPD"] = found
+    pfet_pins += found
     boxes.append(box)
     pfet_box = around(boxes, dx=1.5)
     pfet_box = (pfet_box[0], pfet_box[1], pfet_box[2], pfet_ring_top - 0.29)
@@ -577,8 +568,7 @@ def ota1():
     for x in (pfet_box[0] - 0.145, pfet_box[2] + 0.145):
         vdd_channel.tie("vdd", x)
     source_channel = Channel.below(drawing, pfet_box[1] - 0.29 - 0.18 - 0.7, ["vbpc", "topp", "topn"])
-    link(pins["XMPD"] + pins["XM9"] + [pin for name, *_ in upper for pin in pins[name]],
-         top_channel, vdd_channel, source_channel)
+    link(pfet_pins, top_channel, vdd_channel, source_channel)
 
     # pfets in wells of their own: cascodes, floating pair, input pair, each with its body ring
     well_top = Channel.below(drawing, source_channel.bottom - 1.0,
@@ -667,15 +657,15 @@ def ota1():
         width = SIZES[name][1]
         x0 = x - width if not mirrored else x
         box = mim(drawing, x0, cap_top - cap_length, name)
-        side = -1 if not mirrored else 1
-        center = x + side * (width + 4.5)
+        away = -1 if not mirrored else 1
+        center = x + away * (width + 4.5)
         head_top, head_bottom = hipo(drawing, center - 0.5, cap_top - 2.16 - SIZES[resistor][2], resistor, out, zero)
         resistor_pins[out] = head_top
         stack(drawing, head_top.x, head_top.y - 1.0)
         stack(drawing, head_bottom.x, head_bottom.y + 1.0, top=MET4)
         edge = box[2] - 0.1 if not mirrored else box[0] + 0.1
         drawing.box(MET4, head_bottom.x, head_bottom.y + 0.7, edge, head_bottom.y + 1.3)
-        trunk(drawing, gate, x + side * 15.5, well_bottom, nfet_top, reach=box[3])
+        trunk(drawing, gate, x + away * 15.5, well_bottom, nfet_top, reach=box[3])
 
     # trunks between channels; the p side's x mirrored for the n side
     paired = [

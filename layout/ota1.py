@@ -399,6 +399,21 @@ def strap(drawing, x0, x1, y, kind):
     drawing.cuts(MCON, x0 + 0.1, y - 0.085, x1 - 0.1, y + 0.085, 0.17, 0.19)
 
 
+def enclose(drawing, boxes, top, kind, net, channel):
+    """A supply ring around two rows of devices, its inner top edge at top, tied to the supply
+    track of the channel between the rows. Returns the ring's inner box.
+
+    The tall diffusions sit up to 15 um from the ring, so a strap under that track keeps them
+    inside the latch-up distance. Only the supply's own stubs cross it."""
+    box = around(boxes, dx=1.5)
+    box = (box[0], box[1], box[2], top)
+    ring(drawing, *box, kind, net)
+    strap(drawing, box[0], box[2], channel.y(net), kind)
+    for x in (box[0] - 0.145, box[2] + 0.145):
+        channel.tie(net, x)
+    return box
+
+
 def mim(drawing, x0, y0, name):
     """A cap_mim_m3_1 with its capm corner at (x0, y0); met4 covers the top plate.
 
@@ -558,15 +573,7 @@ def ota1():
     found, box = place(drawing, "XMPD", x, lower_top - SIZES["XMPD"][1] / SIZES["XMPD"][3], strips, gates)
     pfet_pins += found
     boxes.append(box)
-    pfet_box = around(boxes, dx=1.5)
-    pfet_box = (pfet_box[0], pfet_box[1], pfet_box[2], pfet_ring_top - 0.29)
-    ring(drawing, *pfet_box, "n", "vdd")
-
-    # The tall diffusions sit up to 15 um from the ring, so a strap under the vdd track keeps them
-    # inside the latch-up distance. Only vdd stubs cross it.
-    strap(drawing, pfet_box[0], pfet_box[2], vdd_channel.y("vdd"), "n")
-    for x in (pfet_box[0] - 0.145, pfet_box[2] + 0.145):
-        vdd_channel.tie("vdd", x)
+    pfet_box = enclose(drawing, boxes, pfet_ring_top - 0.29, "n", "vdd", vdd_channel)
     source_channel = Channel.below(drawing, pfet_box[1] - 0.29 - 0.18 - 0.7, ["vbpc", "topp", "topn"])
     link(pfet_pins, top_channel, vdd_channel, source_channel)
 
@@ -639,12 +646,7 @@ def ota1():
     found, box = place(drawing, "XM3", 0, sink_y, sink_strips, [("ibias", -1)] * 2 * count)
     nfet_pins += found
     boxes.append(box)
-    nfet_box = around(boxes, dx=1.5)
-    nfet_box = (nfet_box[0], nfet_box[1], nfet_box[2], nfet_ring_top - 0.29)
-    ring(drawing, *nfet_box, "p", "vss")
-    strap(drawing, nfet_box[0], nfet_box[2], vss_channel.y("vss"), "p")
-    for x in (nfet_box[0] - 0.145, nfet_box[2] + 0.145):
-        vss_channel.tie("vss", x)
+    nfet_box = enclose(drawing, boxes, nfet_ring_top - 0.29, "p", "vss", vss_channel)
     sink_channel = Channel.below(drawing, nfet_box[1] - 0.29 - 0.7, ["foldp", "foldn", "ibias"])
     link(nfet_pins, nfet_top, vss_channel, sink_channel)
 

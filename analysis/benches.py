@@ -58,9 +58,27 @@ def stb(folder, deck_path):
         show(f"gm_{kind}_hold_db", hold.gain_margin_db)
 
     log = deck.log_values(folder / "run.log")
-    vg_clocked, out_clocked, vg_frozen, out_frozen = deck.need(
-        log, "vg_clocked", "out_clocked", "vg_frozen", "out_frozen", where="run.log")
-    show("op_error_mv", 1e3 * max(abs(vg_frozen - vg_clocked), abs(out_frozen - out_clocked)))
+    vg_clocked, out_clocked, vg_frozen, out_frozen, saturation, overdrive = deck.need(
+        log, "vg_clocked", "out_clocked", "vg_frozen", "out_frozen", "cmc_saturation_mv", "cmc_overdrive_mv",
+        where="run.log")
+    show("frozen_error_mv", 1e3 * max(abs(vg_frozen - vg_clocked), abs(out_frozen - out_clocked)))
+    show("cmc_margin_mv", min(saturation, overdrive))
+
+    # common-mode start-up: periods after the supply ramp until the output midpoint stays
+    # within 1 mV of where reset leaves it, for information
+    period, nreset, ramp = deck.need(values, "period", "nreset", "tramp")
+    start = wrdata.read(folder / "cm_start.txt")
+    time = wrdata.column(start, "time")
+    names = [name for name in start if name != "time"]
+    if len(names) != 2:
+        raise MeasurementError("cm_start.txt must hold the two outputs of the integrator")
+    middle = (start[names[0]] + start[names[1]]) / 2
+    ends = np.arange(1, int(nreset) + 1) * period
+    ends = ends[ends > time[0]]
+    samples = np.interp(ends, time, middle)
+    outside = np.nonzero(np.abs(samples - samples[-1]) > 1e-3)[0]
+    settled = ends[outside[-1] + 1] if len(outside) else ends[0]
+    show("cm_startup_periods", (settled - ramp) / period)
 
     # overshoot of the closed loop's response to a small step in the break, for information
     step = wrdata.read(folder / "step.txt")
@@ -202,11 +220,13 @@ def comparator(folder, deck_path):
 
 def settle(folder, deck_path):
     values = deck.params(deck_path)
-    period, stretch, band = deck.need(values, "period", "nstretch", "settle_band")
+    period, stretch, band, gain, signal, high, low = deck.need(
+        values, "period", "nstretch", "settle_band", "a1", "u", "vrefp", "vrefn")
     supply = corner_value("vdd")
     waves = wrdata.read(folder / "settle.txt")
     time = wrdata.column(waves, "time")
     output = wrdata.column(waves, "v(y1p)") - wrdata.column(waves, "v(y1n)")
+    samples = falling_crossings(time, wrdata.column(waves, "v(ph1)"), supply / 2)
     starts = rising_crossings(time, wrdata.column(waves, "v(ph2d)"), supply / 2)
     ends = falling_crossings(time, wrdata.column(waves, "v(ph2)"), supply / 2)
     if len(starts) < 2 or not len(ends):
@@ -217,7 +237,17 @@ def settle(folder, deck_path):
     end = time[-1] - 0.05 * period
     if end - start < stretch * period:
         raise MeasurementError("the last ph2 is not the stretched one")
-    show("step_v", np.interp(end, time, output) - np.interp(start, time, output))
+
+    # the step runs from the state at the end of the sampling ph1, before the DAC's kick
+    before = [edge for edge in samples if edge < start]
+    if not before:
+        raise MeasurementError("settle.txt shows no ph1 before the stretched ph2")
+    held = np.interp(before[-1], time, output)
+    step = np.interp(end, time, output) - held
+    expected = gain * (signal - (high - low))
+    show("reset_y1_mv", 1e3 * abs(held))
+    show("step_v", step)
+    show("step_error_pct", 100 * (step / expected - 1))
     show("settle_ns", 1e9 * transient.settle_time(time, output, start, end, band))
 
     # integration window of the last normal period: ph2d rising to ph2 falling
@@ -236,6 +266,9 @@ def offset(folder, deck_path):
     if last >= len(output):
         raise MeasurementError(f"drift.txt has {len(output)} samples, {last + 1} needed")
     show("offset_mv", transient.offset_mv(output[first], output[last], ndrift, FEEDBACK_GAIN))
+
+    # OTA1 runs open-loop against the output short in reset, so its offset leaves a residual
+    show("reset_y1_mv", 1e3 * output[int(nreset)])
 
 
 def startup(folder, deck_path):
@@ -279,7 +312,8 @@ def testmode(folder, deck_path):
 
     # every retimed control edge after the supply ramp must fall while the phases it gates are low
     violations = 0
-    for control, phases in (("xdut.rst1", ("xdut.ph2", "xdut.ph2d")), ("xdut.hold", ("xdut.ph1", "xdut.ph1d"))):
+    for control, phases in (("xdut.rst1", ("xdut.ph2", "xdut.ph2d")), ("xdut.hold", ("xdut.ph1", "xdut.ph1d")),
+                            ("xdut.xclk.mid", ("xdut.ph2", "xdut.ph2d"))):
         level = wave(control)
         edges = np.concatenate([rising_crossings(time, level, supply / 2), falling_crossings(time, level, supply / 2)])
         edges = edges[edges > ramp]

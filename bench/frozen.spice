@@ -4,6 +4,11 @@
 Vddf vddf 0 {vdd}
 Xbiasf vddf 0 ib1f ib2f ibuff vcmif bias
 
+* references of its own, so that the clocked copy's charge on the bench references cannot move it
+Vfrefp fvrefp 0 {vrefp}
+Vfrefn fvrefn 0 {vrefn}
+Vfcm fvcm 0 {vcm}
+
 * frozen switch controls; the held bit is 1, so the p side's DAC sits on vrefp
 Vfph1 fph1 0 {vdd*(1-phase2)}
 Vfph1b fph1b 0 {vdd*phase2}
@@ -21,16 +26,16 @@ Vflo flo 0 0
 Vfhi fhi 0 {vdd}
 
 * input at vcm through the source resistors
-Rfsp vcm finp 1k
-Rfsn vcm finn 1k
+Rfsp fvcm finp 1k
+Rfsn fvcm finn 1k
 
 * first integrator; x is the network side of each output, y the OTA's own pin
-Xint1f vddf 0 finp finn vrefp vrefn vcm vcmif ib1f
+Xint1f vddf 0 finp finn fvrefp fvrefn fvcm vcmif ib1f
 + fph1 fph1b fph1d fph1db fph2 fph2b fph2d fph2db flo fhi fhi flo
 + fsel1h fsel1hb flo fhi flo fhi x1p x1n y1p y1n fvg1p fvg1n fcmc1 fcmref1 integrator1
 
 * second integrator, sampling x1 in ph2
-Xint2f vddf 0 x1p x1n vrefp vrefn vcm vcmif ib2f
+Xint2f vddf 0 x1p x1n fvrefp fvrefn fvcm vcmif ib2f
 + fph1 fph1b fph1d fph1db fph2 fph2b fph2d fph2db flo fhi
 + fsel2h fsel2hb flo fhi x2p x2n y2p y2n fvg2p fvg2n fcmc2 fcmref2 integrator2
 
@@ -51,21 +56,29 @@ I2ip 0 x2p dc 0 ac 0
 I2in 0 x2n dc 0 ac 0
 
 * DC paths: vcmi - vcm across each integrating capacitor, cmref - vcm from the output midpoint into cmc
+* The series offsets stay at zero for noise1. The stability decks set them from their clocked run,
+* so that each capacitor and cmc take the voltages that the switches keep in operation.
 * They are conductances rather than resistors because a gigaohm resistor would add its own noise.
-Eb1p fvg1p nb1p vcmif vcm 1
+Eb1p fvg1p ob1p vcmif fvcm 1
+Vo1p ob1p nb1p 0
 Gb1p nb1p x1p nb1p x1p {1/rbig}
-Eb1n fvg1n nb1n vcmif vcm 1
+Eb1n fvg1n ob1n vcmif fvcm 1
+Vo1n ob1n nb1n 0
 Gb1n nb1n x1n nb1n x1n {1/rbig}
 Gm1p x1p m1 x1p m1 {1/rbig}
 Gm1n x1n m1 x1n m1 {1/rbig}
-Ec1 fcmc1 nc1 fcmref1 vcm 1
+Ec1 fcmc1 oc1 fcmref1 fvcm 1
+Voc1 oc1 nc1 0
 Gc1 nc1 m1 nc1 m1 {1/rbig}
 
-Eb2p fvg2p nb2p vcmif vcm 1
+Eb2p fvg2p ob2p vcmif fvcm 1
+Vo2p ob2p nb2p 0
 Gb2p nb2p x2p nb2p x2p {1/rbig}
-Eb2n fvg2n nb2n vcmif vcm 1
+Eb2n fvg2n ob2n vcmif fvcm 1
+Vo2n ob2n nb2n 0
 Gb2n nb2n x2n nb2n x2n {1/rbig}
 Gm2p x2p m2 x2p m2 {1/rbig}
 Gm2n x2n m2 x2n m2 {1/rbig}
-Ec2 fcmc2 nc2 fcmref2 vcm 1
+Ec2 fcmc2 oc2 fcmref2 fvcm 1
+Voc2 oc2 nc2 0
 Gc2 nc2 m2 nc2 m2 {1/rbig}

@@ -1,4 +1,4 @@
-* bench side of the two integrators with their clock generator; the deck drives clkraw, rstraw, q and qb
+* bench side of the two integrators with their clock generator; the deck drives clkraw, rstraw, int1rstraw, int1holdraw, q and qb
 
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
@@ -16,13 +16,15 @@ Rcm vcms vcm {rref}
 Rsp sp inp 1k
 Rsn sn inn 1k
 
-* clock and first-integrator reset through kit buffers
+* clock and controls through kit buffers
 Xclkbuf clkraw 0 0 vddb vddb clk sky130_fd_sc_hd__buf_2
+Xrstbuf rstraw 0 0 vddb vddb rst sky130_fd_sc_hd__buf_2
 Xint1rstbuf int1rstraw 0 0 vddb vddb int1_rst sky130_fd_sc_hd__buf_2
+Xint1holdbuf int1holdraw 0 0 vddb vddb int1_hold sky130_fd_sc_hd__buf_2
 
 Xbias vdd 0 ib1 ib2 ibuf vcmi bias
 
-Xclk vdd 0 clk int1_rst int1_rst 0 0 0 q qb
+Xclk vdd 0 clk rst int1_rst int1_hold 0 0 q qb
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe rst1 rst1b rst2 rst2b hold holdb
 + sel1h sel1hb sel1l sel1lb sel1m sel1mb sel2h sel2hb sel2l sel2lb bufen bufenb bs clockgen
 

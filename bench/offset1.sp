@@ -15,6 +15,11 @@ Vq q 0 pulse(0 {vdd} {0.35*period} 1n 1n {period-1n} {2*period})
 Vqb qb 0 pulse({vdd} 0 {0.35*period} 1n 1n {period-1n} {2*period})
 
 Vclk clkraw 0 pulse(0 {vdd} {period/10} 1n 1n {period/2-1n} {period})
+* Reset as the controller gives it: the rst pin and int1_hold fall one period before
+* int1_rst, because the clock generator's two latches delay hold by a period, so that
+* the input is sampled in period nreset and transferred in the ph2 that follows.
+Vrstpin rstraw 0 pwl(0 {vdd} {(nreset-1)*period+period/10+2n} {vdd} {(nreset-1)*period+period/10+3n} 0)
+Vhold int1holdraw 0 pwl(0 {vdd} {(nreset-1)*period+period/10+2n} {vdd} {(nreset-1)*period+period/10+3n} 0)
 Vrst int1rstraw 0 pwl(0 {vdd} {nreset*period+period/10+2n} {vdd} {nreset*period+period/10+3n} 0)
 
 .tran {period} {(nreset+ndrift+2)*period} 0 {period/20}

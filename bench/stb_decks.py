@@ -30,20 +30,50 @@ Vbufen buf_en 0 0
 
 .tran {{period}} {{(nreset+nclocked+sample)*period}} {{sample*period}} {{period/20}}
 
+* copy of the cmc device at the clocked run's gate and drain voltages, for its margins
+Ecmcg cmcg 0 xdut.cmc{n} 0 1
+Ecmcd cmcd 0 xdut.xint{n}.xota.vbpc 0 1
+Xcmc cmcd cmcg 0 0 sky130_fd_pr__nfet_01v8 {cmc_device}
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.vg{n}p) v(xdut.vg{n}n) v(xdut.y{n}p) v(xdut.y{n}n) v(y{n}p) v(y{n}n)
+save v(y{n}p) v(y{n}n) v(xdut.vcmi) v(vcmif) v(fvcm) v(fcmref1) v(fcmref2)
++ v(xdut.vg1p) v(xdut.vg1n) v(xdut.y1p) v(xdut.y1n) v(xdut.cmc1)
++ v(xdut.vg2p) v(xdut.vg2n) v(xdut.y2p) v(xdut.y2n) v(xdut.cmc2)
 
 * clocked run, and the small steps at the break
 run
 wrdata step.txt v(y{n}p) v(y{n}n)
-linearize v(xdut.vg{n}p) v(xdut.vg{n}n) v(xdut.y{n}p) v(xdut.y{n}n)
+wrdata cm_start.txt v(xdut.y{n}p) v(xdut.y{n}n)
 let last = length(time) - 1
 let vg_clocked = (v(xdut.vg{n}p)[last] + v(xdut.vg{n}n)[last]) / 2
 let out_clocked = (v(xdut.y{n}p)[last] + v(xdut.y{n}n)[last]) / 2
 echo "vg_clocked = $&vg_clocked"
 echo "out_clocked = $&out_clocked"
+let vg_cm_error_mv = 1e3 * (vg_clocked - v(xdut.vcmi)[last])
+let out_cm_error_mv = 1e3 * (out_clocked - v(fvcm)[last])
+echo "vg_cm_error_mv = $&vg_cm_error_mv"
+echo "out_cm_error_mv = $&out_cm_error_mv"
+let cmc_saturation_mv = 1e3 * (@m.xcmc.msky130_fd_pr__nfet_01v8[vds] - @m.xcmc.msky130_fd_pr__nfet_01v8[vdsat])
+let cmc_overdrive_mv = 1e3 * (@m.xcmc.msky130_fd_pr__nfet_01v8[vgs] - @m.xcmc.msky130_fd_pr__nfet_01v8[vth])
+echo "cmc_saturation_mv = $&cmc_saturation_mv"
+echo "cmc_overdrive_mv = $&cmc_overdrive_mv"
+
+* each integrating capacitor and cmc of the frozen copy take the clocked run's voltages
+let base = v(vcmif)[last] - v(fvcm)[last]
+let o1p = v(xdut.vg1p)[last] - v(xdut.y1p)[last] - base
+let o1n = v(xdut.vg1n)[last] - v(xdut.y1n)[last] - base
+let o2p = v(xdut.vg2p)[last] - v(xdut.y2p)[last] - base
+let o2n = v(xdut.vg2n)[last] - v(xdut.y2n)[last] - base
+let oc1 = v(xdut.cmc1)[last] - (v(xdut.y1p)[last] + v(xdut.y1n)[last]) / 2 - (v(fcmref1)[last] - v(fvcm)[last])
+let oc2 = v(xdut.cmc2)[last] - (v(xdut.y2p)[last] + v(xdut.y2n)[last]) / 2 - (v(fcmref2)[last] - v(fvcm)[last])
+alter vo1p = $&o1p
+alter vo1n = $&o1n
+alter vo2p = $&o2p
+alter vo2n = $&o2n
+alter voc1 = $&oc1
+alter voc2 = $&oc2
 
 * frozen operating point
 save all
@@ -84,6 +114,13 @@ wrdata cm_i_{tag}.txt ti
 '''
 
 
+# each OTA's cmc device (XMC), copied beside the bench
+CMC_DEVICE = {
+    1: "w=0.6 l=2 m=7 mult=7 ad=0.174 as=0.174 pd=1.78 ps=1.78",
+    2: "w=0.6 l=4 m=2 mult=2 ad=0.174 as=0.174 pd=1.78 ps=1.78",
+}
+
+
 def deck(stage):
     which, phase, phase2, other = {1: ("first", "ph2", 1, 0), 2: ("second", "ph1", 0, 1)}[stage]
     sweeps = SWEEP.format(n=stage, label="integration phase, 100 Mohm", setup="", tag="main")
@@ -94,7 +131,8 @@ def deck(stage):
     # and ph1 just after k + 0.6 periods
     sample = {1: 0, 2: 0.55}[stage]
     return TEMPLATE.format(n=stage, which=which, phase=phase, phase2=phase2, sample=sample,
-                           step1=int(stage == 1), step2=int(stage == 2), sweeps=sweeps)
+                           step1=int(stage == 1), step2=int(stage == 2), sweeps=sweeps,
+                           cmc_device=CMC_DEVICE[stage])
 
 
 if __name__ == "__main__":

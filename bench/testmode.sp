@@ -13,10 +13,13 @@ Vsn sn 0 {vcm-vt/2}
 * The modulator converts from nreset to nframe, as it does before a tester enters test mode,
 * so that the CMFB has settled when the frame begins.
 * frame from period nframe: reset 8 periods, sample in period 8 with the DAC at vcm, then hold
-* hold is issued one period early because its retiming delays it by a period
+* int1_hold is issued a period early, because its retiming delays it by a period, so that it
+* holds the input switches open through reset and again after the sample
 Vint1rst int1rstraw 0 pwl(0 0 {nframe*period+period/10+2n} 0 {nframe*period+period/10+3n} {vdd}
 + {(nframe+8)*period+period/10+2n} {vdd} {(nframe+8)*period+period/10+3n} 0)
-Vhold holdraw 0 pwl(0 0 {(nframe+8)*period+period/10+2n} 0 {(nframe+8)*period+period/10+3n} {vdd})
+Vhold holdraw 0 pwl(0 0 {(nframe-1)*period+period/10+2n} 0 {(nframe-1)*period+period/10+3n} {vdd}
++ {(nframe+7)*period+period/10+2n} {vdd} {(nframe+7)*period+period/10+3n} 0
++ {(nframe+8)*period+period/10+2n} 0 {(nframe+8)*period+period/10+3n} {vdd})
 Vmid midraw 0 pwl(0 0 {(nframe+8)*period+period/10+2n} 0 {(nframe+8)*period+period/10+3n} {vdd})
 Xholdbuf holdraw 0 0 vddb vddb int1_hold sky130_fd_sc_hd__buf_2
 Xmidbuf midraw 0 0 vddb vddb dac1_mid sky130_fd_sc_hd__buf_2
@@ -27,8 +30,8 @@ Vbufen buf_en 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tp) v(tn) v(xdut.y1p) v(xdut.y1n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.vcmi) v(xdut.ph1) v(xdut.ph1d) v(xdut.ph2) v(xdut.ph2d) v(xdut.rst1) v(xdut.hold)
+save v(tp) v(tn) v(xdut.y1p) v(xdut.y1n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.vcmi) v(xdut.ph1) v(xdut.ph1d) v(xdut.ph2) v(xdut.ph2d) v(xdut.rst1) v(xdut.hold) v(xdut.xclk.mid)
 run
-wrdata frame.txt v(tp) v(tn) v(xdut.y1p) v(xdut.y1n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.vcmi) v(xdut.ph1) v(xdut.ph1d) v(xdut.ph2) v(xdut.ph2d) v(xdut.rst1) v(xdut.hold)
+wrdata frame.txt v(tp) v(tn) v(xdut.y1p) v(xdut.y1n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.vcmi) v(xdut.ph1) v(xdut.ph1d) v(xdut.ph2) v(xdut.ph2d) v(xdut.rst1) v(xdut.hold) v(xdut.xclk.mid)
 .endc
 .end

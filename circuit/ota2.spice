@@ -1,11 +1,11 @@
-* ota2: ota1 at a third of its currents and Miller capacitance
+* ota2: ota1's first and second stages at under a third of its currents and Miller capacitance
 
 .subckt ota2 vdd vss inp inn outp outn cmc cmref ibias
 
 * bias from ibias (10 uA), side branches at 2.5 to 5 uA
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ gm/ID 7, L=2 for mirror accuracy
 XMB1 vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMB2 vbp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 nf=1 ad=4.06 as=4.06 pd=28.6 ps=28.6   $ pfet unit, 10 uA at gm/ID 12
+XMB2 vbp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=1 nf=1 m=4 mult=4 ad=1.01 as=1.01 pd=7.58 ps=7.58   $ four 2.5 uA pfet units, the unit of the tail and of cmref's tail
 
 * cascode gate biases
 XMB3 vbn2 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=1 nf=1 ad=1.01 as=1.01 pd=7.58 ps=7.58
@@ -21,32 +21,30 @@ XMB10 vfn vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=1 nf=1 ad=1.01 as=1.01 pd
 XMB11 vfn vfn qn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMB12 qn qn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 nf=1 ad=0.362 as=0.362 pd=3.08 ps=3.08
 
-* common-mode control and its replica
-XMC vbpc cmc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ gm/ID 6, keeps the CM loop below the DM loop
-XMPD vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=1 nf=1 ad=1.42 as=1.42 pd=10.4 ps=10.4
-XMR0 cmref vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=1 nf=1 ad=1.33 as=1.33 pd=9.78 ps=9.78   $ sized to the cmc branch current at balance
-XMR1 cmref cmref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ copy of XMC
+* common-mode control, 2.5 uA a unit at balance
+XMC vbpc cmc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=4 nf=1 m=2 mult=2 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ gm/ID 6, keeps the CM loop below the DM loop
+XMPD vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=1 nf=1 m=2 mult=2 ad=1.28 as=1.28 pd=9.38 ps=9.38
 
 * input pair and tail
-XM0 tail vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=32.7 l=1 nf=3 ad=9.48 as=9.48 pd=67.1 ps=67.1   $ 23 uA, a third of ota1
-XM1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2   $ gm/ID 11, lvt for tail headroom at ss_cold
-XM2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
+XM0 tail vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=1 nf=1 m=8 mult=8 ad=1.01 as=1.01 pd=7.58 ps=7.58   $ 20 uA
+XM1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ gm/ID 11, lvt for tail headroom at ss_cold
+XM2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * folded cascode, outp side
-XM3 foldp ibias vss vss sky130_fd_pr__nfet_01v8 w=5.13 l=2 nf=2 ad=1.49 as=1.49 pd=11.4 ps=11.4   $ 23 uA, low gm/ID for noise
+XM3 foldp ibias vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 nf=1 m=2 mult=2 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 20 uA, low gm/ID for noise
 XM5 gnp vbn2 foldp vss sky130_fd_pr__nfet_01v8_lvt w=3.33 l=0.5 nf=1 ad=0.966 as=0.966 pd=7.24 ps=7.24
 XMFN gpp vfn gnp vss sky130_fd_pr__nfet_01v8_lvt w=0.97 l=0.5 nf=1 ad=0.281 as=0.281 pd=2.52 ps=2.52
 XMFP gnp vfp gpp gpp sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.6 ps=18.6
 XM7 gpp vbp2 topp topp sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=5.22 as=5.22 pd=37.2 ps=37.2
-XM9 topp vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=17.3 l=1 nf=2 ad=5.02 as=5.02 pd=35.8 ps=35.8   $ 12 uA set by cmc, low VDSAT under the lvt output gate
+XM9 topp vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=1 nf=1 m=4 mult=4 ad=1.28 as=1.28 pd=9.38 ps=9.38   $ 10 uA set by cmc, low VDSAT under the lvt output gate
 
 * folded cascode, outn side
-XM4 foldn ibias vss vss sky130_fd_pr__nfet_01v8 w=5.13 l=2 nf=2 ad=1.49 as=1.49 pd=11.4 ps=11.4
+XM4 foldn ibias vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 nf=1 m=2 mult=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XM6 gnn vbn2 foldn vss sky130_fd_pr__nfet_01v8_lvt w=3.33 l=0.5 nf=1 ad=0.966 as=0.966 pd=7.24 ps=7.24
 XMFN2 gpn vfn gnn vss sky130_fd_pr__nfet_01v8_lvt w=0.97 l=0.5 nf=1 ad=0.281 as=0.281 pd=2.52 ps=2.52
 XMFP2 gnn vfp gpn gpn sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.6 ps=18.6
 XM8 gpn vbp2 topn topn sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=5.22 as=5.22 pd=37.2 ps=37.2
-XM10 topn vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=17.3 l=1 nf=2 ad=5.02 as=5.02 pd=35.8 ps=35.8
+XM10 topn vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=1 nf=1 m=4 mult=4 ad=1.28 as=1.28 pd=9.38 ps=9.38
 
 * output stage
 XMOP1 outp gpp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.7 l=0.5 nf=2 ad=3.1 as=3.1 pd=22.6 ps=22.6   $ 7 uA idle, gm/ID 10 to leave the top stack 0.45 V
@@ -59,6 +57,26 @@ XRZ1 outp zp vss sky130_fd_pr__res_high_po w=1 l=12   $ 4.3 kohm, about 1/gm of 
 XCC1 zp gnp sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2   $ 0.67 pF
 XRZ2 outn zn vss sky130_fd_pr__res_high_po w=1 l=12
 XCC2 zn gnn sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2
+
+* cmref: half of the outp half in its own common-mode loop, so that cmref is the cmc at
+* which the cmc device carries the fold difference of the running OTA. The current-setting
+* devices are units of the main ones; the n pair device sinks its half to vss.
+XRT rtail vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=1 nf=1 m=4 mult=4 ad=1.01 as=1.01 pd=7.58 ps=7.58
+XRIP rfold inp rtail rtail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XRIN vss inn rtail rtail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XRS rfold ibias vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XR5 rgn vbn2 rfold vss sky130_fd_pr__nfet_01v8_lvt w=1.67 l=0.5 nf=1 ad=0.484 as=0.484 pd=3.92 ps=3.92
+XRFN rgp vfn rgn vss sky130_fd_pr__nfet_01v8_lvt w=0.49 l=0.5 nf=1 ad=0.142 as=0.142 pd=1.56 ps=1.56
+XRFP rgn vfp rgp rgp sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 nf=1 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XR7 rgp vbp2 rtop rtop sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.6 ps=18.6
+XR9 rtop rvbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=1 nf=1 m=2 mult=2 ad=1.28 as=1.28 pd=9.38 ps=9.38
+XRPD rvbpc rvbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=1 nf=1 ad=1.28 as=1.28 pd=9.38 ps=9.38
+XRC rvbpc cmref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XROP cmref rgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.35 l=0.5 nf=1 ad=1.55 as=1.55 pd=11.3 ps=11.3
+XRON cmref rgn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.47 l=0.5 nf=1 ad=0.426 as=0.426 pd=3.52 ps=3.52
+XRRZ cmref rz vss sky130_fd_pr__res_high_po w=1 l=24
+XRCC rz rgn sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+XRCL cmref vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
 
 * wire load estimate, removed once drawn
 CW1 tail vss 5f

@@ -4,7 +4,7 @@ CONFIG := signoff/modulator.toml
 LAYOUT_CONFIG := signoff/ota1.toml
 VENV := build/venv
 
-.PHONY: all build decks sizing layout pictures setup test pytest signoff pending main clean
+.PHONY: all build decks sizing layout pictures setup test pytest signoff pending main sine-corners offset-corners crossings clean
 
 all: build
 
@@ -55,6 +55,24 @@ pending:
 main: build
 	signoff sim $(CONFIG) dc --corner tt
 	signoff sim $(CONFIG) sine --corner tt
+
+# runs kept out of CI and recorded in the README and the corners document
+sine-corners: build
+	signoff sim $(CONFIG) sine --corner ss_cold --schematic --out build/sine_ss_cold > build/sine_ss_cold.log 2>&1 & \
+	signoff sim $(CONFIG) sine --corner ff_hot --schematic --out build/sine_ff_hot > build/sine_ff_hot.log 2>&1 & \
+	wait; tail -n 3 build/sine_ss_cold.log build/sine_ff_hot.log
+
+offset-corners: build
+	signoff sim $(CONFIG) offset1 --corner ss_cold --samples 30 --schematic --out build/offset_ss_cold > build/offset_ss_cold.log 2>&1 & \
+	signoff sim $(CONFIG) offset1 --corner ff_hot --samples 30 --schematic --out build/offset_ff_hot > build/offset_ff_hot.log 2>&1 & \
+	wait; tail -n 3 build/offset_ss_cold.log build/offset_ff_hot.log
+
+CROSSINGS := ss_hot_lowv ff_cold_highv ff_hot_lowv ff_hot_rchigh ss_cold_rclow
+crossings: build
+	mkdir -p build/crossings
+	for bench in startup settle1 stb1 stb2 comparator; do for corner in $(CROSSINGS); do \
+	signoff sim sweeps/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+	> build/crossings/$$bench-$$corner.log 2>&1 || echo "$$bench at $$corner failed"; done; done
 
 clean:
 	rm -rf build

@@ -55,28 +55,35 @@ V2in x2n y2n dc 0 ac 0 pwl(0 0 {tdm} 0 {tdm+1n} {-step2*stepdm/2} {tcm} {-step2*
 I2ip 0 x2p dc 0 ac 0
 I2in 0 x2n dc 0 ac 0
 
-* DC paths: vcmi - vcm across each integrating capacitor, cmref - vcm from the output midpoint into cmc
+* DC paths: each virtual ground at vcmi plus half the output difference, and cmref - vcm from the
+* output midpoint into cmc. A virtual ground tied to its own output gives the operating point a second
+* solution, outputs high and input pair cut off, which the solver found at ss_cold, so the DC path
+* carries the difference alone and the CMFB's relation sets the common mode.
 * The series offsets stay at zero for noise1. The stability decks set them from their clocked run,
 * so that each capacitor and cmc take the voltages that the switches keep in operation.
 * They are conductances rather than resistors because a gigaohm resistor would add its own noise.
-Eb1p fvg1p ob1p vcmif fvcm 1
+Eh1p h1p 0 x1p x1n 0.5
+Eh1n h1n 0 x1n x1p 0.5
+Eb1p fvg1p ob1p vcmif 0 1
 Vo1p ob1p nb1p 0
-Gb1p nb1p x1p nb1p x1p {1/rbig}
-Eb1n fvg1n ob1n vcmif fvcm 1
+Gb1p nb1p h1p nb1p h1p {1/rbig}
+Eb1n fvg1n ob1n vcmif 0 1
 Vo1n ob1n nb1n 0
-Gb1n nb1n x1n nb1n x1n {1/rbig}
+Gb1n nb1n h1n nb1n h1n {1/rbig}
 Gm1p x1p m1 x1p m1 {1/rbig}
 Gm1n x1n m1 x1n m1 {1/rbig}
 Ec1 fcmc1 oc1 fcmref1 fvcm 1
 Voc1 oc1 nc1 0
 Gc1 nc1 m1 nc1 m1 {1/rbig}
 
-Eb2p fvg2p ob2p vcmif fvcm 1
+Eh2p h2p 0 x2p x2n 0.5
+Eh2n h2n 0 x2n x2p 0.5
+Eb2p fvg2p ob2p vcmif 0 1
 Vo2p ob2p nb2p 0
-Gb2p nb2p x2p nb2p x2p {1/rbig}
-Eb2n fvg2n ob2n vcmif fvcm 1
+Gb2p nb2p h2p nb2p h2p {1/rbig}
+Eb2n fvg2n ob2n vcmif 0 1
 Vo2n ob2n nb2n 0
-Gb2n nb2n x2n nb2n x2n {1/rbig}
+Gb2n nb2n h2n nb2n h2n {1/rbig}
 Gm2p x2p m2 x2p m2 {1/rbig}
 Gm2n x2n m2 x2n m2 {1/rbig}
 Ec2 fcmc2 oc2 fcmref2 fvcm 1

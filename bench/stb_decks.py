@@ -61,11 +61,10 @@ echo "cmc_saturation_mv = $&cmc_saturation_mv"
 echo "cmc_overdrive_mv = $&cmc_overdrive_mv"
 
 * each integrating capacitor and cmc of the frozen copy take the clocked run's voltages
-let base = v(vcmif)[last] - v(fvcm)[last]
-let o1p = v(xdut.vg1p)[last] - v(xdut.y1p)[last] - base
-let o1n = v(xdut.vg1n)[last] - v(xdut.y1n)[last] - base
-let o2p = v(xdut.vg2p)[last] - v(xdut.y2p)[last] - base
-let o2n = v(xdut.vg2n)[last] - v(xdut.y2n)[last] - base
+let o1p = v(xdut.vg1p)[last] - v(vcmif)[last] - (v(xdut.y1p)[last] - v(xdut.y1n)[last]) / 2
+let o1n = v(xdut.vg1n)[last] - v(vcmif)[last] + (v(xdut.y1p)[last] - v(xdut.y1n)[last]) / 2
+let o2p = v(xdut.vg2p)[last] - v(vcmif)[last] - (v(xdut.y2p)[last] - v(xdut.y2n)[last]) / 2
+let o2n = v(xdut.vg2n)[last] - v(vcmif)[last] + (v(xdut.y2p)[last] - v(xdut.y2n)[last]) / 2
 let oc1 = v(xdut.cmc1)[last] - (v(xdut.y1p)[last] + v(xdut.y1n)[last]) / 2 - (v(fcmref1)[last] - v(fvcm)[last])
 let oc2 = v(xdut.cmc2)[last] - (v(xdut.y2p)[last] + v(xdut.y2n)[last]) / 2 - (v(fcmref2)[last] - v(fvcm)[last])
 alter vo1p = $&o1p

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and its locked limits. A second reading added cases 12 to 15. Each row gives the failing case, its severity, the fix now in the design (or why there is none yet) and the test or run that covers it. "Not built yet" means the part is on ``signoff/pending`` and the rule is written into that part's description there.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and its locked limits. A second reading added cases 12 to 15. Cases 16 to 25 came from a review of the first whole circuit, read from its netlists, benches and waveforms. Each row gives the failing case, its severity, the fix now in the design (or why there is none yet) and the test or run that covers it. "Not built yet" means the part is on ``signoff/pending`` and the rule is written into that part's description there.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - 1
      - With the switches frozen in ph2, the only DC path to a virtual ground is the bias resistor across Ci1, so the input pair sits at 0.9 V instead of vcmi and a pfet pair loses its tail headroom at ss_cold. Both resistor values land on the same wrong point.
      - serious
-     - A source of vcmi - vcm in series with each resistor across an integrating capacitor. The deck compares its operating point with the end of the integration phase in a clocked run at the same corner.
-     - rows ``stb1_operating_point`` and ``stb2_operating_point`` (stb1, stb2 at every corner)
+     - A source in series with each resistor across an integrating capacitor, set from the clocked run at the same corner (case 20).
+     - rows ``stb1_frozen_convergence`` and ``stb2_frozen_convergence`` (stb1, stb2 at every corner)
    * - 2
      - A lone resistor from cmc to a fixed voltage opens the common-mode loop at DC, and one from the outputs settles them at cmref.
      - serious
@@ -87,3 +87,53 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - serious
      - Reset ties the virtual grounds to vcmi and shorts the outputs together, and the cmfb holds them at vcm, so Ci1 keeps vcmi - vcm.
      - rows ``testmode_input_common_mode`` and ``testmode_step``
+   * - 16
+     - A clean-clone CI run ended SIGNOFF FAIL because the sine bench had not finished within its 60 minutes at tt on a loaded machine. Looser tolerances halved the time but broke the loop (43.8 dB with chgtol = 1e-13 and trtol = 20).
+     - serious
+     - COSTFIX
+     - COSTCOVER
+   * - 17
+     - Charge lost in the first integrator: transfers 0.58 and 0.77 V off the difference equation at ss_cold, about a1 times the DAC's full 1.6 V.
+     - serious
+     - The hold latch's stored level flipped in a long time step as ph1 closed, so the input switches stayed open and Cs1 transferred the previous DAC level. Every retiming latch holds its storage node on 30 fF.
+     - rows ``dac_levels`` and ``loop_transfers`` (loop at every corner)
+   * - 18
+     - The rst pin cleared the bit and the second integrator but never reached rst1.
+     - serious
+     - rst joins int1_rst in the NOR ahead of rst1's phi1 latch.
+     - loop (rst pulsed for eight periods with int1_rst held low, reset_y1_mv)
+   * - 19
+     - While rst1 was high, Cs1 kept sampling and the DAC kept transferring into the virtual grounds, so y1 left reset at up to 0.24 V at ss_cold.
+     - serious
+     - Reset forces mid through the phi1 latch and hold through the phi2 latch, and int1_hold holds the input switches open through the test frame's reset, issued a period early. OTA1's offset against the output short leaves a residual, -29.6 to +13.4 mV over the offset bench's 30 samples at tt (sigma 9.1 mV).
+     - row ``reset_y1`` (settle1 at every corner), offset1 (reset_y1_mv)
+   * - 20
+     - The frozen stability copies biased each Ci at vcmi - vcm, while the CMFB holds the outputs up to 20 mV from vcm, so the operating-point rows missed by that difference.
+     - serious
+     - The frozen copy takes each Ci's voltage and cmc from the clocked run, and the bench judges the clocked run itself: virtual grounds against vcmi and outputs against vcm within 10 mV, and the cmc device in saturation with overdrive. Each OTA's cmref comes from a scaled replica of its outp half that follows the fold difference.
+     - rows ``stbN_virtual_ground_cm``, ``stbN_output_cm``, ``stbN_cmc_margin`` and ``stbN_frozen_convergence`` (stb1, stb2 at every corner)
+   * - 21
+     - OTA1's flicker noise read 8.6 uV against 6.3 after two attempts.
+     - serious
+     - Top sources split into a fixed long part and a small controlled part, and an 80 um2 input pair. The common mode starts up in 7.9 periods at tt against 10.9 before.
+     - row ``ota1_flicker_noise`` (noise1 at tt), stb1 (cm_startup_periods)
+   * - 22
+     - settle1 measured its step from after the DAC's feedthrough kick, so it read -0.611 V for a -0.501 V step at ss_cold.
+     - minor
+     - The step runs from the state at the end of the sampling ph1, and the bench fails unless it is a1 (u - v) within 1%.
+     - row ``settle1_step`` (settle1 at every corner)
+   * - 23
+     - The benches fed vrefp, vrefn and vcm from ideal sources on the pins, which hides the DAC's signal-dependent charge.
+     - minor
+     - REFFIX
+     - dc and sine, with ``rref`` in the harness
+   * - 24
+     - The plan allowed 3 ns for a 1 mV decision at ss_cold, but the strobe lasts 1.9 ns there and about 1.5 ns where slow transistors meet low passives.
+     - serious
+     - The comparator has a bench of its own, with its strobe from the clock generator and its bit latch as load.
+     - rows ``comparator_decision`` and ``comparator_sign`` (comparator at every corner and at the crossings)
+   * - 25
+     - The sizing scripts held a fixed path to the kit.
+     - minor
+     - They take the kit from PDK_ROOT and stop with a message when it is not set.
+     - running ``make sizing`` without PDK_ROOT

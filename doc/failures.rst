@@ -16,7 +16,7 @@ Amplifiers
 
 **Output common mode 60 mV low.** stb1 at tt read the first integrator's outputs at 0.834 V at the end of ph2 in a clocked run and at 0.839 V in the frozen copy. The switched-capacitor CMFB sets the output common mode to vcm plus the difference between the balanced cmc and cmref, one for one, and cmref came from a replica that carried 5.8 uA where half the balanced 9.9 uA was needed. A DC solve of OTA1 with its output common mode held at vcm gives that difference directly, and XMR0 was trimmed with it to -4, -8 and +7 mV at tt, ss_cold and ff_hot. The replica's drain sits 0.4 V above the cmc device's drain, so the spread over the corners remains.
 
-**Output common mode off vcm by up to 20 mV over the corners.** stb1 and stb2 read their frozen outputs at vcm -3.5, -7.6 and +7.2 mV (OTA1) and -3.2, +13.3 and -19.4 mV (OTA2) at tt, ss_cold and ff_hot, and in the clocked run the virtual grounds stay near vcmi while the frozen copy moves them with the output. The rows ``stb1_operating_point`` and ``stb2_operating_point`` read up to 8.6 and 14.3 mV against 5. The cause is the replica that sets cmref: it copies the unit current of the pfet mirror, while the cmc device carries the difference between an nfet sink and half the pfet tail, mirrored through XMPD into XM9. A DC solve at ff_hot (scratch copy of stb1) gave XM9 45.8 uA at a drain-source voltage of 0.27 V against XMPD's 14.1 uA at 1.07 V, 7.5% under the width ratio, and the cmc device at 0.82 V against the replica's 1.10 V. Attempt 1, not kept: a copy of the cascode XM7 under XMPD, so that XMPD sees XM9's drain voltage, moved cmc - cmref by about -10 mV at every corner and narrowed its spread only from 15 to 13 mV (OTA1) and from 33 to 31 mV (OTA2). The spread follows the nfet-to-pfet mirror ratio, so the next attempt is a replica of the half circuit (sink, half tail, top source and their cascodes) that generates cmref from the fold difference itself. Both rows stay on the open list.
+**Output common mode off vcm by up to 20 mV over the corners.** stb1 and stb2 read their frozen outputs at vcm -3.5, -7.6 and +7.2 mV (OTA1) and -3.2, +13.3 and -19.4 mV (OTA2) at tt, ss_cold and ff_hot, and in the clocked run the virtual grounds stay near vcmi while the frozen copy moves them with the output. The rows ``stb1_operating_point`` and ``stb2_operating_point`` read up to 8.6 and 14.3 mV against 5. The cause is the replica that sets cmref: it copies the unit current of the pfet mirror, while the cmc device carries the difference between an nfet sink and half the pfet tail, mirrored through XMPD into XM9. A DC solve at ff_hot (scratch copy of stb1) gave XM9 45.8 uA at a drain-source voltage of 0.27 V against XMPD's 14.1 uA at 1.07 V, 7.5% under the width ratio, and the cmc device at 0.82 V against the replica's 1.10 V. Attempt 1, not kept: a copy of the cascode XM7 under XMPD, so that XMPD sees XM9's drain voltage, moved cmc - cmref by about -10 mV at every corner and narrowed its spread only from 15 to 13 mV (OTA1) and from 33 to 31 mV (OTA2). The spread follows the nfet-to-pfet mirror ratio, so the next attempt is a replica of the half circuit (sink, half tail, top source and their cascodes) that generates cmref from the fold difference itself. Attempt 2, the design as it stands: each OTA makes cmref with a scaled copy of its outp half (one seventh in OTA1, one half in OTA2), in which the pair, sink, top source, cmc device and diode are units of the main devices and the replica's own output drives its cmc device, so that cmref is the cmc at which the running OTA's fold difference balances. The clocked outputs now sit -3.5, -3.1 and -6.2 mV from vcm in OTA1 and -4.5, -0.5 and -4.9 mV in OTA2 at tt, ss_cold and ff_hot (stb1 and stb2 on the schematic). The operating-point rows were replaced by rows on the clocked run itself.
 
 **Slow common-mode start-up.** With 50 fF refresh against 100 fF sense capacitors, the switched-capacitor CMFB closes only a third of its error a period. settle1 at tt showed the output common mode still at 1.056 V four periods after an operating-point start at 1.8 V. The refresh capacitors now equal the sense capacitors, so the error halves every period.
 
@@ -25,7 +25,9 @@ Amplifiers
 1. Sinks and every nfet on the ibias line lengthened from 2 to 10 um at the same W/L (XM3 and XM4 77/10 um, 770 um2 each). Flicker fell to 8.6 uV, with the top sources now the largest part (1.4 of 2.3 pV2/Hz at 30 Hz at the output) and the input pair alone worth 4.6 uV. settle1 and both margins still pass at ss_cold. This is the design as it stands.
 2. Top sources and their diode lengthened from 1 to 2 um at the same W/L (XM9 and XM10 104/2 um). Flicker fell to 7.05 uV, but the gate capacitance on vbpc moved its pole under the common-mode crossover and stb1 read 44 degrees of common-mode margin at ff_hot. The change was taken back.
 
-The input pair (60/1 um lvt pfets, about 0.34 pF of gate each against the 0.4 pF virtual-ground budget) leaves 4.3 uV for everything else. The top sources cannot grow without slowing the common-mode loop, and they have no headroom for degeneration under the lvt output gate. Reaching 6.3 uV needs the top sources split into a fixed long device and a small controlled one with a replica that follows the split, or the chopped first integrator. ``ota1_flicker_noise`` stays on the open list at 8.6 uV.
+3. The design as it stands. Each top source is split into a fixed long device (XM9A, fourteen 20/3 um units, 28 uA) and a small device that the CMFB controls (XM9B, seven 2.5/1 um units, 7 uA), and cmref's replica follows the split. The input pair grew to seven 11.4/1.5 um units a side (80 um2), which leaves about 0.7 pF at each virtual ground. Flicker noise is 6.09 uV and thermal noise 1.82 uV (noise1 at tt). Pairs of 60/1, 90/1 and 120/1 um read 6.50, 5.61 and 5.15 uV of flicker at 62.9, 60.5 and 58.9 degrees of differential margin in scratch runs of noise1 and stb1 at tt, so 80/1.5 um was taken for a margin of at least 62 degrees at tt. The common mode now starts up in 7.9 periods after the supply ramp at tt and 8.9 at ss_cold (stb1, cm_startup_periods), against 10.9 at tt before the split.
+
+**Common-mode latch of the frozen first integrator at ss_cold.** With the controlled top units at 2.5/2 um, stb1 at ss_cold found the frozen copy with its outputs at 1.71 V, its virtual grounds at 1.38 V and the input pair cut off, so the loop gain read below 0 dB at every frequency. Each Ci1 ties a virtual ground to its output, so a high output common mode cuts the pair off, and the sinks then need more current than the top sources in triode could give with cmc at its top (46.6 against 70 uA). A DC solve with nodesets near the normal state went to the same state. The controlled units were shortened to 1 um, which doubles what they can carry, and the operating point then lands on the normal state at every corner. The clocked runs never reached the high state.
 
 **Transmission gates near 50 kohm at ss_cold.** stb1 at ss_cold read the clocked virtual grounds 45 mV under vcmi. The bottom plates of Cs1 were still 0.1 V from the input at the end of ph1, because a standard 4/8 um gate at mid-rail is 50 kohm at 1.71 V and -40 C (1.8 kohm at tt), and the input path holds two in series. Every integrator switch now uses lvt devices, 2.0 kohm there. settle1 at ss_cold went from 108 to 78 ns.
 
@@ -34,7 +36,11 @@ Integrators
 
 **Reset short lost to the amplifier.** Reset ties the virtual grounds to vcmi and shorts the two outputs together, so the OTA runs open-loop against the short. With a 2/4 um gate across the outputs and 1/2 um gates on the virtual grounds, the transfers that go on during reset built 0.45 V across the outputs in four periods (settle1, tt). The output short was widened to 20/40 um and the virtual-ground ties to 4/8 um, which leaves 36 mV.
 
-**Charge lost in two first-integrator transfers at ss_cold (open).** In a 200-period run with the sine bench's input at ss_cold (scratch copy of the sine deck), two of 196 transfers left the first integrator 0.58 and 0.77 V from its difference equation. The one examined follows the feedthrough at ph2d closing, which took one output to 0.25 V at the 1.71 V supply while the states were inside their ideal range. Not analysed further yet; the dc density at ss_cold is 0.625.
+**Charge lost in first-integrator transfers.** In a 200-period run with the sine bench's input at ss_cold (scratch copy of the sine deck), two of 196 transfers left the first integrator 0.58 and 0.77 V from its difference equation, and the loop bench at tt lost 0.6 V in one period. The bits, selects, bottom plates and virtual grounds saved around that period showed the cause. The hold control passes a static latch that closes as ph1 falls, and in a 321 ps time step across that edge the simulated latch flipped its stored level, so hold stayed high for the next ph1, the input switches stayed open, and Cs1 transferred the previous DAC level, a1 times 1.6 V. A bench of the latch alone showed physical kicks under 40 mV. Each of the clock generator's retiming latches now holds its storage node on a 30 fF MIM capacitor. The loop bench reads no DAC level against the bit and no transfer more than 20 mV from the difference equations at tt, ss_cold and ff_hot, with the first integrator within 0.89, 1.15 and 1.96 mV of them (rows ``dac_levels`` and ``loop_transfers``).
+
+**Reset let Cs1 keep transferring.** While rst1 was high, Cs1 kept sampling and the DAC kept transferring into virtual grounds held only by the reset ties, so at ss_cold settle1 left reset with y1 at +92 mV and growing. Reset now forces the DAC to vcm through the phi1-latched mid and holds the input switches open through hold, which the rst pin forces through the phi2 latch and int1_hold holds through the test frame's reset. y1 leaves reset within 0.0001 mV at every corner (row ``reset_y1``, settle1).
+
+**The rst pin left the first integrator running.** rst cleared the bit and the second integrator, and only int1_rst reached rst1. rst now reaches rst1 through the NOR ahead of the phi1 latch. The loop bench pulses rst for eight periods with int1_rst held low, after which y1 reads 0.54, 2.9 and 0.10 mV at tt, ss_cold and ff_hot. The second integrator keeps 54 to 57 mV at tt and ss_cold, because its OTA runs open-loop against the output short with its compensation still charged.
 
 Bias
 ----
@@ -73,5 +79,9 @@ Benches
 **Gate leakage through the bias paths.** With 1 Gohm paths the frozen virtual grounds of stb1 sat 2.6 mV above the value the paths set, from a few pA of input-pair gate current. The paths are 100 Mohm (a 400 Hz pole on 4 pF), and 1 Gohm is the second value for the margin shift.
 
 **Comparator decisions lost to the time step.** The comparator bench at tt with Gear integration and default tolerances took about 18 time points in each 1.4 ns strobe. The bit latch then set about 0.9 ns after the strobe rose instead of 0.52 ns, and 15 of 30 decisions of 1 mV went the wrong way or left the latch where it was. With reltol = 1e-4 and trtol = 1 the bench takes about 130 points a strobe and decides all 30, within 5 ps of the set time that reltol = 1e-5 with trtol = 0.5 gives.
+
+**settle1 measured from the feedthrough kick.** The step window began at ph2d rising, after the DAC's step had kicked the output the wrong way, so step_v read -0.611 V at ss_cold for a -0.501 V step. The step is now measured from the state at the end of the sampling ph1. The first run with it found that the integrator bench tied rst to int1_rst, so the new hold forcing kept the input switches open in the sampling period and the step read -0.400 V, a1 (0 - v). The bench now releases rst and int1_hold a period before int1_rst, as the controller will, and reads the step within 0.23% of a1 (u - v) at every corner (row ``settle1_step``).
+
+**Frozen copy moved by the clocked copy's references.** With the bench references fed through 100 ohm, the clocked modulator's DAC charge moved the shared reference nodes, and the frozen copy's AC analysis and operating point followed them (stb1 at tt read its closed-loop step with 1.2 of overshoot and 38 mV between the copies). The frozen copy now has references of its own.
 
 **Noise referred through the wrong gain.** Referred to the reference input of the frozen network, OTA noise was scaled by the continuous-time noise gain, about 3.2. In the switched-capacitor integrator a slow OTA input error enters with a gain of 1, like an offset, so the bench refers the output noise to the OTA's own input through the measured feedback factor.

@@ -75,3 +75,12 @@ Benches
 **Comparator decisions lost to the time step.** The comparator bench at tt with Gear integration and default tolerances took about 18 time points in each 1.4 ns strobe. The bit latch then set about 0.9 ns after the strobe rose instead of 0.52 ns, and 15 of 30 decisions of 1 mV went the wrong way or left the latch where it was. With reltol = 1e-4 and trtol = 1 the bench takes about 130 points a strobe and decides all 30, within 5 ps of the set time that reltol = 1e-5 with trtol = 0.5 gives.
 
 **Noise referred through the wrong gain.** Referred to the reference input of the frozen network, OTA noise was scaled by the continuous-time noise gain, about 3.2. In the switched-capacitor integrator a slow OTA input error enters with a gain of 1, like an offset, so the bench refers the output noise to the OTA's own input through the measured feedback factor.
+
+Layout
+------
+
+**Strap contacts too close to the ring's.** The tap strap under each supply track ran its contacts to 0.1 um inside the ring, 0.16 um from the contacts of the ring's side (licon.2 asks 0.17 um). Whether it failed depended on where the centred contact rows happened to fall, so it only showed once OTA1's rows changed width. The strap's contacts now stop 0.25 um inside the ring.
+
+**Metal1 notch at a 0.35 um gate.** At L = 0.35 um the gate bar's contact lands 0.34 um from the strip beside it, so the two met1 stubs leave 0.11 um between them (met1.2 asks 0.14 um). This holds for a diode too, where both stubs are one net and the script's own spacing check does not see it. The gate bars of XMB6, XM7, XM8 and XR7 leave past the outer end of their diffusions.
+
+**Metal3 beside a MIM capacitor.** The rgn trunk of the replica's Miller capacitor passed 1.03 um from the load capacitor's plate, and capm.11 keeps unrelated metal3 1.34 um from a MIM. The Miller capacitor was moved left so that the trunk clears the load by 1.73 um.

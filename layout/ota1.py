@@ -1,56 +1,75 @@
 """Draws the first OTA (ota1) and its switched-capacitor CMFB (cmfb) on sky130A and writes their GDS."""
 
 import argparse
-import math
 from pathlib import Path
 
 import gdstk
 
-# Device sizes: (kind, total width, length, fingers); widths and lengths in um
+# Device sizes: (kind, finger width, length, fingers) in um. Each unit of the kit's m is one finger.
 SIZES = {
     # ota1 bias
     "XMB0": ("nfet", 11, 10, 1),
     "XMB1": ("nfet", 11, 10, 1),
-    "XMB2": ("pfet", 14, 1, 1),
+    "XMB2": ("pfet", 7, 1, 2),
     "XMB3": ("pfet", 7, 1, 1),
     "XMB4": ("nfet", 0.6, 2, 1),
     "XMB5": ("nfet", 5.5, 10, 1),
-    "XMB6": ("pfet_lvt", 1.5, 1, 1),
+    "XMB6": ("pfet_lvt", 1.8, 0.35, 1),
     "XMB7": ("nfet", 5.5, 10, 1),
     "XMB8": ("pfet_lvt", 7.7, 0.5, 1),
     "XMB9": ("pfet_lvt", 9.3, 0.5, 1),
     "XMB10": ("pfet", 7, 1, 1),
     "XMB11": ("nfet_lvt", 0.83, 0.5, 1),
     "XMB12": ("nfet_lvt", 2.5, 0.5, 1),
-    "XMC": ("nfet", 1.7, 4, 1),
-    "XMPD": ("pfet", 14.8, 1, 2),
-    "XMR0": ("pfet", 6.65, 1, 1),
-    "XMR1": ("nfet", 0.85, 4, 1),
+    "XMB13": ("nfet", 11, 10, 1),
+    "XMB14": ("pfet", 20, 3, 5),
+    "XMC": ("nfet", 0.6, 2, 7),
+    "XMPD": ("pfet", 2.5, 1, 7),
     # ota1 signal path, p side then n side
-    "XM0": ("pfet", 98, 1, 7),
-    "XM1": ("pfet_lvt", 60, 1, 6),
-    "XM2": ("pfet_lvt", 60, 1, 6),
-    "XM3": ("nfet", 77, 10, 7),
-    "XM4": ("nfet", 77, 10, 7),
-    "XM5": ("nfet_lvt", 10, 0.5, 2),
-    "XM6": ("nfet_lvt", 10, 0.5, 2),
+    "XM0": ("pfet", 7, 1, 14),
+    "XM1": ("pfet_lvt", 11.4, 1.5, 7),
+    "XM2": ("pfet_lvt", 11.4, 1.5, 7),
+    "XM3": ("nfet", 11, 10, 7),
+    "XM4": ("nfet", 11, 10, 7),
+    "XM5": ("nfet_lvt", 5, 0.5, 2),
+    "XM6": ("nfet_lvt", 5, 0.5, 2),
     "XMFN": ("nfet_lvt", 2.9, 0.5, 1),
     "XMFN2": ("nfet_lvt", 2.9, 0.5, 1),
-    "XMFP": ("pfet_lvt", 27, 0.5, 3),
-    "XMFP2": ("pfet_lvt", 27, 0.5, 3),
-    "XM7": ("pfet_lvt", 54, 0.5, 6),
-    "XM8": ("pfet_lvt", 54, 0.5, 6),
-    "XM9": ("pfet", 52, 1, 4),
-    "XM10": ("pfet", 52, 1, 4),
-    "XMOP1": ("pfet_lvt", 32, 0.5, 4),
-    "XMOP2": ("pfet_lvt", 32, 0.5, 4),
-    "XMON1": ("nfet_lvt", 8.8, 0.5, 2),
-    "XMON2": ("nfet_lvt", 8.8, 0.5, 2),
+    "XMFP": ("pfet_lvt", 9, 0.5, 3),
+    "XMFP2": ("pfet_lvt", 9, 0.5, 3),
+    "XM7": ("pfet_lvt", 9, 0.35, 12),
+    "XM8": ("pfet_lvt", 9, 0.35, 12),
+    "XM9A": ("pfet", 20, 3, 14),
+    "XM10A": ("pfet", 20, 3, 14),
+    "XM9B": ("pfet", 2.5, 1, 7),
+    "XM10B": ("pfet", 2.5, 1, 7),
+    "XMOP1": ("pfet_lvt", 8, 0.5, 4),
+    "XMOP2": ("pfet_lvt", 8, 0.5, 4),
+    "XMON1": ("nfet_lvt", 4.4, 0.5, 2),
+    "XMON2": ("nfet_lvt", 4.4, 0.5, 2),
+    # cmref replica, a seventh of the outp half
+    "XRT": ("pfet", 7, 1, 2),
+    "XRIP": ("pfet_lvt", 11.4, 1.5, 1),
+    "XRIN": ("pfet_lvt", 11.4, 1.5, 1),
+    "XRS": ("nfet", 11, 10, 1),
+    "XR5": ("nfet_lvt", 1.43, 0.5, 1),
+    "XRFN": ("nfet_lvt", 0.42, 0.5, 1),
+    "XRFP": ("pfet_lvt", 3.86, 0.5, 1),
+    "XR7": ("pfet_lvt", 15.4, 0.35, 1),
+    "XR9A": ("pfet", 20, 3, 2),
+    "XR9B": ("pfet", 2.5, 1, 1),
+    "XRPD": ("pfet", 2.5, 1, 1),
+    "XRC": ("nfet", 0.6, 2, 1),
+    "XROP": ("pfet_lvt", 4.57, 0.5, 1),
+    "XRON": ("nfet_lvt", 1.26, 0.5, 1),
     # ota1 compensation: (kind, width, length)
     "XRZ1": ("res_high_po", 1, 3),
     "XRZ2": ("res_high_po", 1, 3),
+    "XRRZ": ("res_high_po", 1, 21),
     "XCC1": ("cap_mim_m3_1", 31.5, 31.5),
     "XCC2": ("cap_mim_m3_1", 31.5, 31.5),
+    "XRCC": ("cap_mim_m3_1", 11.9, 11.9),
+    "XRCL": ("cap_mim_m3_1", 12, 12),
     # cmfb
     "XCS": ("cap_mim_m3_1", 7, 7),
     "XCR": ("cap_mim_m3_1", 7, 7),
@@ -304,11 +323,14 @@ def extent(count, length):
     return count * (length + STRIP) + STRIP
 
 
-def outward(names, start, gap):
-    """Centres of devices packed away from the axis, the first one gap beyond start."""
+def span(name):
+    return extent(SIZES[name][3], SIZES[name][2])
+
+
+def outward(widths, start, gap):
+    """Centres of diffusions packed away from the axis, the first one gap beyond start."""
     centres, edge = [], start
-    for name in names:
-        width = extent(SIZES[name][3], SIZES[name][2])
+    for width in widths:
         centres.append(edge + gap + width / 2)
         edge += gap + width
     return centres
@@ -321,37 +343,49 @@ def plain(name, source, drain, gate, source_way=-1, drain_way=1, side=1):
     return strips, [(gate, side)] * fingers_count
 
 
-def centroid_pair(count):
-    """Strips and gates of the input pair, count fingers each (an even count), common-centroid as
-    A BB AA .. BB A with a dummy at each end, shorted to the foldp strip beside it."""
-    order = ["A"] + ["B", "B", "A", "A"] * ((count - 2) // 2) + ["B", "B", "A"]
-    drains = {"A": "foldp", "B": "foldn"}
-    inputs = {"A": ("inp", 1), "B": ("inn", -1)}
-    strips = [("foldp", -1), ("foldp", -1)]
-    for left, right in zip(order, order[1:]):
-        strips.append((drains[left], -1) if left == right else ("tail", 1))
-    strips += [("foldp", -1), ("foldp", -1)]
-    gates = [("foldp", -1)] + [inputs[unit] for unit in order] + [("foldp", -1)]
+def shared(drains, common, gate_of, drain_way=1, side=1, lead=False, trail=False):
+    """Strips and gates of units that share one diffusion and their common strips.
+
+    drains: the drain strip of each pair of units, in order; an end strip serves one unit, every
+    other strip two. gate_of: the gate of each drain's units. lead, trail: a common strip at
+    that end instead of a single unit's drain."""
+    nets = [common] if lead else []
+    for net in drains:
+        nets += [net, common]
+    if not trail:
+        nets.pop()
+    strips = [(net, -drain_way if net == common else drain_way) for net in nets]
+    gates = [(gate_of[left if left != common else right], side) for left, right in zip(nets, nets[1:])]
     return strips, gates
 
 
-def interdigitated(count, first, second, common, drain_way, common_way):
-    """Strips of two devices of count fingers each sharing their sources: drains first, second,
-    first, .. with a common strip between each, so that each inner drain serves two fingers."""
-    drains = [first, second] * (count // 2 + 1)
-    return [(drains[i // 2], drain_way) if i % 2 == 0 else (common, common_way) for i in range(2 * count + 1)]
+def centroid_pair(count):
+    """Strips and gates of the input pair, count units a side (an odd count), as A BB AA .. BB AA B
+    between a shorted dummy at each end.
+
+    Seven units a side cannot share one centroid in a row of shared drains, so A sits a seventh of a
+    finger pitch left of B."""
+    order = ["A"] + ["B", "B", "A", "A"] * ((count - 1) // 2) + ["B"]
+    drains = {"A": "foldp", "B": "foldn"}
+    inputs = {"A": ("inp", 1), "B": ("inn", -1)}
+    strips = [(drains[order[0]], -1)] * 2
+    for left, right in zip(order, order[1:]):
+        strips.append((drains[left], -1) if left == right else ("tail", 1))
+    strips += [(drains[order[-1]], -1)] * 2
+    gates = [(drains[order[0]], -1)] + [inputs[unit] for unit in order] + [(drains[order[-1]], -1)]
+    return strips, gates
 
 
 def place(drawing, name, x, y0, strips, gates, mirrored=False, stub=None):
-    """A device centred on x, its diffusion from y0 up; mirrored reverses the strips.
+    """A diffusion of the named device's fingers centred on x, from y0 up; mirrored reverses the strips.
 
     Returns its pins and its diffusion's box."""
-    kind, width, length, nf = SIZES[name]
+    kind, width, length, _ = SIZES[name]
     if mirrored:
         strips, gates = strips[::-1], gates[::-1]
     x0 = x - extent(len(gates), length) / 2
-    pins = fingers(drawing, x0, y0, kind, width / nf, length, strips, gates, stub)
-    return pins, (x0, y0, x0 + extent(len(gates), length), y0 + width / nf)
+    pins = fingers(drawing, x0, y0, kind, width, length, strips, gates, stub)
+    return pins, (x0, y0, x0 + extent(len(gates), length), y0 + width)
 
 
 def around(boxes, dx=0.6, dy=1.05):
@@ -395,8 +429,8 @@ def strap(drawing, x0, x1, y, kind):
     drawing.box(implant, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
     drawing.box(LI, x0, y - 0.205, x1, y + 0.205)
     drawing.box(MET1, x0, y - 0.205, x1, y + 0.205)
-    drawing.cuts(LICON, x0 + 0.1, y - 0.085, x1 - 0.1, y + 0.085, 0.17, 0.17)
-    drawing.cuts(MCON, x0 + 0.1, y - 0.085, x1 - 0.1, y + 0.085, 0.17, 0.19)
+    drawing.cuts(LICON, x0 + 0.25, y - 0.085, x1 - 0.25, y + 0.085, 0.17, 0.17)
+    drawing.cuts(MCON, x0 + 0.25, y - 0.085, x1 - 0.25, y + 0.085, 0.17, 0.19)
 
 
 def enclose(drawing, boxes, top, kind, net, channel):
@@ -448,12 +482,6 @@ def hipo(drawing, x0, y0, name, top_net, bottom_net):
         drawing.box(MET1, center - 0.295, start - way * 0.055, center + 0.295, end + way * 0.05)
         pins.append(Pin(net, center, end, way))
     return pins
-
-
-def ports(drawing, where):
-    """Port labels on met2 tracks, in the schematic's order."""
-    for net, (channel, x) in where.items():
-        drawing.label(MET2, x, channel.y(net), net)
 
 
 def cmfb():
@@ -531,169 +559,217 @@ def ota1():
     pfet_pins = []
 
     # channels and rows from the top down: pfets on vdd, their own-well pfets, nfets on vss, compensation
-    top_channel = Channel.below(drawing, 0, ["outp", "gpp", "qp", "vbp1", "vbn2", "tail", "vfn", "cmref",
-                                             "vbp2", "gpn", "outn"])
+    top_channel = Channel.below(drawing, 0, ["outp", "gpp", "qp", "vbn2", "vbp1", "tail", "rtail", "vfn",
+                                             "vbp2", "rgp", "cmref", "gpn", "outn"])
     pfet_ring_top = top_channel.bottom - 0.9
-    upper_y = pfet_ring_top - 0.29 - 1.05 - max(SIZES[name][1] / SIZES[name][3] for name in ("XMB2", "XM0"))
+    upper = ["XMOP1", "XMB9", "XM0", "XMB6", "XROP", "XMOP2"]
+    upper_y = pfet_ring_top - 0.29 - 1.05 - max(SIZES[name][1] for name in upper)
 
-    # vdd pfets, sources down to the vdd channel: the tail source on the axis, bias beside it, the
-    # output devices outermost
-    half = extent(SIZES["XM0"][3], SIZES["XM0"][2]) / 2
-    left = outward(["XMB3", "XMB2", "XMB9", "XMOP1"], half, 2.0)
-    right = outward(["XMB10", "XMR0", "XMB6", "XMOP2"], half, 2.0)
+    # vdd pfets, sources down to the vdd channel. Every 7/1 unit on vbp1 is in one diffusion: the
+    # tail on the axis, cmref's tail and the bias units at its ends.
+    mirror_drains = ["vbn2", "vbp1"] + ["tail"] * 7 + ["rtail", "vfn"]
+    mirror = shared(mirror_drains, "vdd", dict.fromkeys(mirror_drains, "vbp1"))
+    half = extent(len(mirror[1]), SIZES["XM0"][2]) / 2
+    left = outward([span("XMB9"), span("XMOP1")], half, 2.0)
+    right = outward([span("XMB6"), span("XROP"), span("XMOP2")], half, 2.0)
     output = max(left[-1], right[-1])
-    upper = [
+    row = [
         ("XMOP1", -output, plain("XMOP1", "vdd", "outp", "gpp")),
-        ("XMB9", -left[2], plain("XMB9", "vdd", "qp", "qp")),
-        ("XMB2", -left[1], plain("XMB2", "vdd", "vbp1", "vbp1")),
-        ("XMB3", -left[0], plain("XMB3", "vdd", "vbn2", "vbp1")),
-        ("XM0", 0, plain("XM0", "vdd", "tail", "vbp1")),
-        ("XMB10", right[0], plain("XMB10", "vdd", "vfn", "vbp1")),
-        ("XMR0", right[1], plain("XMR0", "vdd", "cmref", "vbp1")),
-        ("XMB6", right[2], plain("XMB6", "vdd", "vbp2", "vbp2")),
+        ("XMB9", -left[0], plain("XMB9", "vdd", "qp", "qp")),
+        ("XM0", 0, mirror),
+        ("XMB6", right[0], plain("XMB6", "vdd", "vbp2", "vbp2")),
+        ("XROP", right[1], plain("XROP", "vdd", "cmref", "rgp")),
         ("XMOP2", output, plain("XMOP2", "vdd", "outn", "gpn")),
     ]
     boxes = []
-    for name, x, (strips, gates) in upper:
-        found, box = place(drawing, name, x, upper_y, strips, gates)
+    for name, x, (strips, gates) in row:
+        found, box = place(drawing, name, x, upper_y, strips, gates, stub={"vbp2": "left"})
         pfet_pins += found
         boxes.append(box)
     vdd_channel = Channel.below(drawing, upper_y - 0.8, ["vdd"], wide=["vdd"])
 
-    # top sources, interdigitated about the axis, and the cmc mirror's diode; sources up. The right
-    # side is left empty for the top sources' split into fixed and controlled devices.
+    # top sources, sources up. The fixed units share one diffusion with their bias diode and the
+    # replica's two units, topp and topn about a common centre; the controlled units sit beside it.
     lower_top = vdd_channel.bottom - 0.8
-    count = SIZES["XM9"][3]
-    sources = interdigitated(count, "topp", "topn", "vdd", -1, 1)
-    found, box = place(drawing, "XM9", 0, lower_top - SIZES["XM9"][1] / count, sources, [("vbpc", -1)] * 2 * count)
-    pfet_pins += found
-    boxes.append(box)
-    strips, gates = plain("XMPD", "vdd", "vbpc", "vbpc", source_way=1, drain_way=-1, side=-1)
-    x = -outward(["XMPD"], box[2], 3.0)[0]
-    found, box = place(drawing, "XMPD", x, lower_top - SIZES["XMPD"][1] / SIZES["XMPD"][3], strips, gates)
-    pfet_pins += found
-    boxes.append(box)
+    fixed_drains = ["vbpf", "vbpf", "topn", "topn", "topp", "topp", "topp", "topp", "topn", "rtop",
+                    "topp", "topn", "topn", "topn", "topn", "topp", "topp", "vbpf"]
+    fixed = shared(fixed_drains, "vdd", dict.fromkeys(fixed_drains, "vbpf"), drain_way=-1, side=-1, trail=True)
+    controlled = shared(["topp", "topn"] * 4, "vdd", {"topp": "vbpc", "topn": "vbpc"}, drain_way=-1, side=-1)
+    copy = shared(["rtop"], "vdd", {"rtop": "rvbpc"}, drain_way=-1, side=-1, trail=True)
+    diode = shared(["vbpc"] * 4 + ["rvbpc"], "vdd", {"vbpc": "vbpc", "rvbpc": "rvbpc"}, drain_way=-1, side=-1)
+    half = extent(len(fixed[1]), SIZES["XM9A"][2]) / 2
+    left = outward([extent(len(controlled[1]), 1), extent(1, 1)], half, 2.0)
+    right = outward([extent(len(diode[1]), 1)], half, 2.0)
+    row = [
+        ("XR9B", -left[1], copy),
+        ("XM9B", -left[0], controlled),
+        ("XM9A", 0, fixed),
+        ("XMPD", right[0], diode),
+    ]
+    for name, x, (strips, gates) in row:
+        found, box = place(drawing, name, x, lower_top - SIZES[name][1], strips, gates)
+        pfet_pins += found
+        boxes.append(box)
     pfet_box = enclose(drawing, boxes, pfet_ring_top - 0.29, "n", "vdd", vdd_channel)
-    source_channel = Channel.below(drawing, pfet_box[1] - 0.29 - 0.18 - 0.7, ["vbpc", "topp", "topn"])
+    source_channel = Channel.below(drawing, pfet_box[1] - 0.29 - 0.18 - 0.7,
+                                   ["vbpf", "vbpc", "rvbpc", "topp", "topn", "rtop"])
     link(pfet_pins, top_channel, vdd_channel, source_channel)
 
-    # pfets in wells of their own: cascodes, floating pair, input pair, each with its body ring
+    # pfets in wells of their own, each with its body ring: cascodes, floating pair, input pair and
+    # the replica's pair halves beside it
     well_top = Channel.below(drawing, source_channel.bottom - 1.0,
-                             ["qp", "vfp", "gpp", "topp", "vbp2", "tail", "inp", "topn", "gpn"])
+                             ["qp", "vfp", "gpp", "topp", "vbp2", "tail", "inp", "rtail", "topn", "gpn",
+                              "rtop", "rgp"])
     well_high = well_top.bottom - 0.7 - 0.18 - 0.29 - 1.05
     pair_strips, pair_gates = centroid_pair(SIZES["XM1"][3])
     # 4.5 um between diffusions holds two rings and the well spacing
-    side = outward(["XM7", "XMFP", "XMB8"], extent(len(pair_gates), SIZES["XM1"][2]) / 2, 4.5)
+    start = extent(len(pair_gates), SIZES["XM1"][2]) / 2
+    side = outward([span(name) for name in ("XRIP", "XM7", "XMFP", "XMB8")], start, 4.5)
+    far = outward([span("XR7"), span("XRFP")], side[2] + span("XMFP2") / 2, 4.5)
     wells = [
-        ("XMB8", -side[2], plain("XMB8", "qp", "vfp", "vfp", source_way=1, drain_way=-1), "qp", False),
-        ("XMFP", -side[1], plain("XMFP", "gpp", "gnp", "vfp", source_way=1, drain_way=-1), "gpp", False),
-        ("XM7", -side[0], plain("XM7", "topp", "gpp", "vbp2", source_way=1, drain_way=-1), "topp", False),
+        ("XMB8", -side[3], plain("XMB8", "qp", "vfp", "vfp", source_way=1, drain_way=-1), "qp", False),
+        ("XMFP", -side[2], plain("XMFP", "gpp", "gnp", "vfp", source_way=1, drain_way=-1), "gpp", False),
+        ("XM7", -side[1], plain("XM7", "topp", "gpp", "vbp2", source_way=1, drain_way=-1), "topp", False),
+        ("XRIP", -side[0], plain("XRIP", "rtail", "rfold", "inp", source_way=1, drain_way=-1), "rtail", False),
         ("XM1", 0, (pair_strips, pair_gates), "tail", False),
-        ("XM8", side[0], plain("XM8", "topn", "gpn", "vbp2", source_way=1, drain_way=-1), "topn", True),
-        ("XMFP2", side[1], plain("XMFP2", "gpn", "gnn", "vfp", source_way=1, drain_way=-1), "gpn", True),
+        ("XRIN", side[0], plain("XRIN", "rtail", "vss", "inn", source_way=1, drain_way=-1, side=-1), "rtail", True),
+        ("XM8", side[1], plain("XM8", "topn", "gpn", "vbp2", source_way=1, drain_way=-1), "topn", True),
+        ("XMFP2", side[2], plain("XMFP2", "gpn", "gnn", "vfp", source_way=1, drain_way=-1), "gpn", True),
+        ("XR7", far[0], plain("XR7", "rtop", "rgp", "vbp2", source_way=1, drain_way=-1), "rtop", False),
+        ("XRFP", far[1], plain("XRFP", "rgp", "rgn", "vfp", source_way=1, drain_way=-1), "rgp", False),
     ]
     well_low = well_high
     well_pins = []
     for name, x, (strips, gates), body, mirrored in wells:
-        kind, width, length, nf = SIZES[name]
-        found, box = place(drawing, name, x, well_high - width / nf, strips, gates, mirrored)
-        inner = around([box])
+        # the short cascodes' gate bars leave past the diffusion's outer end
+        stub = {"vbp2": "right" if x > 0 else "left"}
+        found, box = place(drawing, name, x, well_high - SIZES[name][1], strips, gates, mirrored, stub)
+        inner = around([box], dx=1.0)
         well_low = min(well_low, inner[1])
         well_pins += found + [pin for pin in ring(drawing, *inner, "n", body) if pin.way > 0]
     well_bottom = Channel.below(drawing, well_low - 0.29 - 0.18 - 0.7,
-                                ["vfp", "gnp", "gpp", "foldp", "inn", "foldn", "gpn", "gnn"])
+                                ["vfp", "gnp", "gpp", "foldp", "rfold", "inn", "vss", "foldn", "gpn", "gnn",
+                                 "rgp", "rgn"])
     link(well_pins, well_top, well_bottom)
 
     # nfets: bias, output, floating and cascode devices, sources down to the vss channel
     nfet_top = Channel.below(drawing, well_bottom.bottom - 1.0,
-                             ["outp", "gnp", "gpp", "vfn", "foldp", "vbn2", "qn", "vbpc", "cmc", "cmref",
-                              "ibias", "vbp1", "vbp2", "vfp", "foldn", "gpn", "gnn", "outn"])
+                             ["outp", "gnp", "gpp", "vfn", "foldp", "rfold", "rgn", "rgp", "vbn2", "qn", "vbpc",
+                              "cmc", "rvbpc", "cmref", "ibias", "vbp1", "vbp2", "vfp", "vbpf", "foldn", "gpn",
+                              "gnn", "outn"])
     nfet_ring_top = nfet_top.bottom - 0.7
     middle_y = nfet_ring_top - 0.29 - 1.05 - SIZES["XMB0"][1]
-    bias = outward(["XMB4", "XMB12", "XMB11", "XMC", "XMR1"], -1.5, 1.5)
-    half = (bias[-1] + extent(1, SIZES["XMR1"][2]) / 2) / 2
+    control = shared(["rvbpc"] + ["vbpc"] * 4, "vss", {"rvbpc": "cmref", "vbpc": "cmc"})
+    widths = [span("XMB4"), span("XMB12"), span("XMB11"), extent(len(control[1]), SIZES["XMC"][2])]
+    bias = outward(widths, -1.5, 1.5)
+    half = (bias[-1] + widths[-1] / 2) / 2
     bias = [x - half for x in bias]
-    side = outward(["XM5", "XMFN", "XMON1", "XMB0", "XMB5"], half, 2.0)
-    middle = [
-        ("XMB5", -side[4], plain("XMB5", "vss", "vbp2", "ibias"), False),
-        ("XMB0", -side[3], plain("XMB0", "vss", "ibias", "ibias"), False),
+    side = outward([span(name) for name in ("XM5", "XMFN", "XMON1")], half, 2.0)
+    start = side[2] + span("XMON1") / 2
+    left = outward([span(name) for name in ("XMB0", "XMB5", "XRON", "XR5", "XRFN")], start, 2.0)
+    right = outward([span(name) for name in ("XMB1", "XMB7", "XMB13")], start, 2.0)
+    row = [
+        ("XRFN", -left[4], plain("XRFN", "rgn", "rgp", "vfn", source_way=1), False),
+        ("XR5", -left[3], plain("XR5", "rfold", "rgn", "vbn2", source_way=1), False),
+        ("XRON", -left[2], plain("XRON", "vss", "cmref", "rgn"), False),
+        ("XMB5", -left[1], plain("XMB5", "vss", "vbp2", "ibias"), False),
+        ("XMB0", -left[0], plain("XMB0", "vss", "ibias", "ibias"), False),
         ("XMON1", -side[2], plain("XMON1", "vss", "outp", "gnp"), False),
         ("XMFN", -side[1], plain("XMFN", "gnp", "gpp", "vfn", source_way=1), False),
         ("XM5", -side[0], plain("XM5", "foldp", "gnp", "vbn2", source_way=1), False),
         ("XMB4", bias[0], plain("XMB4", "vss", "vbn2", "vbn2"), False),
         ("XMB12", bias[1], plain("XMB12", "vss", "qn", "qn"), False),
         ("XMB11", bias[2], plain("XMB11", "qn", "vfn", "vfn", source_way=1), False),
-        ("XMC", bias[3], plain("XMC", "vss", "vbpc", "cmc"), False),
-        ("XMR1", bias[4], plain("XMR1", "vss", "cmref", "cmref"), False),
+        ("XMC", bias[3], control, False),
         ("XM6", side[0], plain("XM6", "foldn", "gnn", "vbn2", source_way=1), True),
         ("XMFN2", side[1], plain("XMFN2", "gnn", "gpn", "vfn", source_way=1), True),
         ("XMON2", side[2], plain("XMON2", "vss", "outn", "gnn"), True),
-        ("XMB1", side[3], plain("XMB1", "vss", "vbp1", "ibias"), False),
-        ("XMB7", side[4], plain("XMB7", "vss", "vfp", "ibias"), False),
+        ("XMB1", right[0], plain("XMB1", "vss", "vbp1", "ibias"), False),
+        ("XMB7", right[1], plain("XMB7", "vss", "vfp", "ibias"), False),
+        ("XMB13", right[2], plain("XMB13", "vss", "vbpf", "ibias"), False),
     ]
     boxes = []
     nfet_pins = []
-    for name, x, (strips, gates), mirrored in middle:
+    for name, x, (strips, gates), mirrored in row:
         found, box = place(drawing, name, x, middle_y, strips, gates, mirrored)
         nfet_pins += found
         boxes.append(box)
     vss_channel = Channel.below(drawing, middle_y - 0.8, ["vss"], wide=["vss"])
 
-    # fold sinks, interdigitated about the axis
-    count = SIZES["XM3"][3]
-    sink_y = vss_channel.bottom - 0.8 - SIZES["XM3"][1] / count
-    sink_strips = interdigitated(count, "foldp", "foldn", "vss", -1, 1)
-    found, box = place(drawing, "XM3", 0, sink_y, sink_strips, [("ibias", -1)] * 2 * count)
-    nfet_pins += found
-    boxes.append(box)
+    # fold sinks interdigitated about the axis, the replica's sink at their end
+    sink_y = vss_channel.bottom - 0.8 - SIZES["XM3"][1]
+    sinks = shared(["foldp", "foldn"] * 4, "vss", {"foldp": "ibias", "foldn": "ibias"}, drain_way=-1, side=-1)
+    half = extent(len(sinks[1]), SIZES["XM3"][2]) / 2
+    sink = shared(["rfold"], "vss", {"rfold": "ibias"}, drain_way=-1, side=-1, lead=True)
+    for name, x, (strips, gates) in (("XM3", 0, sinks), ("XRS", outward([span("XRS")], half, 1.0)[0], sink)):
+        found, box = place(drawing, name, x, sink_y, strips, gates)
+        nfet_pins += found
+        boxes.append(box)
     nfet_box = enclose(drawing, boxes, nfet_ring_top - 0.29, "p", "vss", vss_channel)
-    sink_channel = Channel.below(drawing, nfet_box[1] - 0.29 - 0.7, ["foldp", "foldn", "ibias"])
+    sink_channel = Channel.below(drawing, nfet_box[1] - 0.29 - 0.7, ["foldp", "foldn", "ibias", "rfold"])
     link(nfet_pins, nfet_top, vss_channel, sink_channel)
 
     # Miller capacitors beside the axis, nulling resistors outside them
     cap_top = sink_channel.bottom - 3.0
-    cap_length = SIZES["XCC1"][2]
+    inner = 12.5
     resistor_pins = {}
-    for name, resistor, x, out, zero, gate, mirrored in (("XCC1", "XRZ1", -8.5, "outp", "zp", "gnp", False),
-                                                         ("XCC2", "XRZ2", 8.5, "outn", "zn", "gnn", True)):
-        width = SIZES[name][1]
-        x0 = x - width if not mirrored else x
-        box = mim(drawing, x0, cap_top - cap_length, name)
-        away = -1 if not mirrored else 1
-        center = x + away * (width + 4.5)
+    for name, resistor, out, zero, gate, away in (("XCC1", "XRZ1", "outp", "zp", "gnp", -1),
+                                                  ("XCC2", "XRZ2", "outn", "zn", "gnn", 1)):
+        _, width, length = SIZES[name]
+        box = mim(drawing, inner if away > 0 else -inner - width, cap_top - length, name)
+        center = away * (inner + width + 4.5)
         head_top, head_bottom = hipo(drawing, center - 0.5, cap_top - 2.16 - SIZES[resistor][2], resistor, out, zero)
         resistor_pins[out] = head_top
         stack(drawing, head_top.x, head_top.y - 1.0)
         stack(drawing, head_bottom.x, head_bottom.y + 1.0, top=MET4)
-        edge = box[2] - 0.1 if not mirrored else box[0] + 0.1
+        edge = box[0] + 0.1 if away > 0 else box[2] - 0.1
         drawing.box(MET4, head_bottom.x, head_bottom.y + 0.7, edge, head_bottom.y + 1.3)
-        trunk(drawing, gate, x + away * 15.5, well_bottom, nfet_top, reach=box[3])
+        trunk(drawing, gate, away * (inner + 15.5), well_bottom, nfet_top, reach=box[3])
+
+    # the replica's load and Miller capacitor between them, its nulling resistor beside them. The
+    # Miller capacitor sits left of the load, so that its rgn trunk keeps the 1.34 um from the
+    # load's MIM that unrelated metal3 needs.
+    load = mim(drawing, -6.0, cap_top - SIZES["XRCL"][2], "XRCL")
+    miller = mim(drawing, -8.2, load[1] - 2.5 - SIZES["XRCC"][2], "XRCC")
+    head_top, head_bottom = hipo(drawing, 8.5, cap_top - 2.16 - SIZES["XRRZ"][2], "XRRZ", "cmref", "rz")
+    stack(drawing, head_top.x, head_top.y - 1.0, top=MET4)
+    drawing.box(MET4, load[2] - 0.1, head_top.y - 1.3, head_top.x, head_top.y - 0.7)
+    stack(drawing, head_bottom.x, head_bottom.y + 1.0, top=MET4)
+    drawing.box(MET4, miller[2] - 0.1, head_bottom.y + 0.7, head_bottom.x, head_bottom.y + 1.3)
+    trunk(drawing, "rgn", miller[0] + 0.3, well_bottom, nfet_top, reach=miller[3])
+    trunk(drawing, "vss", -3.5, well_bottom, vss_channel, reach=load[3])
+    trunk(drawing, "cmref", head_top.x, top_channel, nfet_top, reach=head_top.y - 1.0)
 
     # trunks between channels; the p side's x mirrored for the n side
     paired = [
         ("gpp", "gpn", 20, [top_channel, well_top, well_bottom, nfet_top]),
         ("topp", "topn", 11, [source_channel, well_top]),
-        ("foldp", "foldn", 7, [well_bottom, nfet_top, sink_channel]),
+        ("foldp", "foldn", 6, [well_bottom, nfet_top, sink_channel]),
     ]
-    for left, right, x, channels in paired:
-        trunk(drawing, left, -x, *channels)
-        trunk(drawing, right, x, *channels)
+    for left_net, right_net, x, channels in paired:
+        trunk(drawing, left_net, -x, *channels)
+        trunk(drawing, right_net, x, *channels)
     for net in ("outp", "outn"):
         x = resistor_pins[net].x
         trunk(drawing, net, x, top_channel, nfet_top, reach=resistor_pins[net].y - 1.0)
-    shared = [
+    shared_trunks = [
         ("vbp2", -36, [top_channel, well_top, nfet_top]),
-        ("vfp", -29, [well_top, well_bottom, nfet_top]),
+        ("vfp", -31, [well_top, well_bottom, nfet_top]),
         ("qp", -14, [top_channel, well_top]),
+        ("rfold", -9, [well_bottom, nfet_top, sink_channel]),
         ("vbn2", -5, [top_channel, nfet_top]),
         ("vbpc", -2, [source_channel, nfet_top]),
         ("tail", 1, [top_channel, well_top]),
         ("ibias", 2.5, [nfet_top, sink_channel]),
         ("vfn", 4, [top_channel, nfet_top]),
-        ("cmref", 10, [top_channel, nfet_top]),
+        ("rtop", 13, [source_channel, well_top]),
+        ("rtail", 15, [top_channel, well_top]),
+        ("vbpf", 17, [source_channel, nfet_top]),
+        ("rvbpc", 24, [source_channel, nfet_top]),
         ("vbp1", 30, [top_channel, nfet_top]),
+        ("rgp", 34, [top_channel, well_top, well_bottom, nfet_top]),
     ]
-    for net, x, channels in shared:
+    for net, x, channels in shared_trunks:
         trunk(drawing, net, x, *channels)
 
     drawing.check()
@@ -701,7 +777,8 @@ def ota1():
                 sink_channel]
     for channel in channels:
         channel.draw()
-    for net in PORTS["ota1"].split():
+    # vbpc keeps its name in the extracted netlist, where the stability benches probe it
+    for net in PORTS["ota1"].split() + ["vbpc"]:
         channel = next(channel for channel in channels if net in channel.tracks)
         drawing.label(MET2, channel.spans[net][0], channel.y(net), net)
     return drawing.cell

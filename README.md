@@ -81,7 +81,18 @@ The behavioural-model rows (sndr, model_agreement, and the dynamic_range stretch
 
 The first OTA and the CMFB are drawn by one gdstk script, `layout/ota1.py`, with every device size in a table at its top. `make layout` writes `build/gds/ota1.gds` and `build/gds/cmfb.gds`, and `make pictures` renders `doc/ota1_layout.png` and `doc/cmfb_layout.png` with KLayout's Python module.
 
-OTA1 is drawn in rows about a vertical axis. From the top: the vdd pfets (tail source on the axis, bias devices beside it, output pfets outermost), the top sources XM9 and XM10 interdigitated on the axis, the pfets that need wells of their own (input pair, cascodes, floating pair, each in its own n-tap ring), the nfets (cascodes, floating nfets, output nfets and bias), the sinks XM3 and XM4 interdigitated on the axis, and at the bottom the Miller capacitors with their nulling resistors outside them. The input pair is common-centroid (A BB AA BB AA BB A) with a shorted dummy at each end. Every device of the outp half has its mirror image on the outn side. An n-tap ring holds the vdd pfets and a p-tap ring the nfets, each with a strap through its middle to keep every diffusion within the latch-up distance of a tap.
+OTA1 is drawn in rows about a vertical axis, and every unit of the kit's m is one finger of its own size. From the top:
+
+| Row | Contents |
+|---|---|
+| vdd pfets | one diffusion of every 7/1 um unit on vbp1 (the tail XM0 on the axis, cmref's tail XRT and the bias units XMB2, XMB3 and XMB10 at its ends), the bias diodes and XROP beside it, the output pfets outermost |
+| top sources | the fixed units XM9A and XM10A in one diffusion with their bias diode XMB14 and the replica's XR9A, the controlled units XM9B and XM10B interdigitated on one side with XR9B at their end, and the cmc mirror's diode XMPD with the replica's XRPD on the other |
+| own wells | input pair, the replica's pair halves XRIP and XRIN beside it, cascodes, floating pair and the replica's XR7 and XRFP, each in its own n-tap ring |
+| nfets | cascodes, floating nfets, output nfets, bias (the cmc device XMC and the replica's XRC in one diffusion) and the replica's nfets |
+| sinks | XM3 and XM4 interdigitated on the axis, the replica's XRS at their end |
+| compensation | the Miller capacitors with their nulling resistors outside them, the replica's capacitors and resistor between them |
+
+In the fixed top sources, topp and topn units are placed about the XR9A pair in the middle so that both have that pair's centroid. The input pair is A BB AA BB AA BB AA B with a shorted dummy at each end. Seven units a side cannot share one centroid in one row of shared drains, so XM1's centroid sits a seventh of a finger pitch (0.26 um) left of XM2's, and the sinks and the controlled top sources are laid out the same way. Every device of the outp half has its mirror image on the outn side. An n-tap ring holds the vdd pfets and a p-tap ring the nfets, each with a strap through its middle to keep every diffusion within the latch-up distance of a tap. The cell is 171 by 167 um.
 
 Wiring follows one pattern. Each source, drain and gate bar leaves its device as a vertical met1 stub to a horizontal met2 track of its net in the channel above or below the row, and met3 trunks join the channels. The MIM top plates are reached through met4. The CMFB holds its sense capacitors at the ends and the refresh capacitors between them, under four transmission-gate columns.
 
@@ -89,19 +100,22 @@ Wiring follows one pattern. Each source, drain and gate bar leaves its device as
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| ota1_dc_gain | least DC gain over the swing (dB, extracted) | ≥ 70 | 85.5 | 90.2 | **69.2** | gain1 |
+| ota1_dc_gain | least DC gain over the swing (dB, extracted) | ≥ 70 | 76.4 | 75.8 | 72.0 | gain1 |
 
-The figures come from `signoff run signoff/ota1.toml`. The shortfall at ff_hot belongs to the circuit, because the schematic reads 69.2 dB there too (`signoff sim signoff/ota1.toml gain1 --corner ff_hot --schematic`). The first integrator's rows on the extracted OTA1 and CMFB at tt (`signoff sim signoff/modulator.toml BENCH --corner tt`, with the layout keys) compare with the same benches on the schematic without wire-load estimates as follows.
+The figures come from `signoff run signoff/ota1.toml`. The schematic reads 76.4, 76.3 and 71.9 dB (`signoff sim signoff/ota1.toml gain1 --corner CORNER --schematic`). The first integrator's rows on the extracted OTA1 and CMFB at tt (`signoff sim signoff/modulator.toml BENCH --corner tt`, with the layout keys) compare with the same benches on the schematic (the same command with `--schematic`) as follows.
 
 | Figure | Schematic | Extracted | Bench |
 |---|---|---|---|
-| differential phase margin (deg) | 66.0 | 64.9 | stb1 |
-| common-mode phase margin (deg) | 72.8 | 71.7 | stb1 |
-| differential gain margin (dB) | 21.7 | 20.4 | stb1 |
-| common-mode gain margin (dB) | 28.1 | 25.9 | stb1 |
-| differential crossover (MHz) | 16.8 | 16.0 | stb1 |
-| frozen against clocked common modes (mV) | 3.62 | 4.27 | stb1 |
-| settling to 0.05% (ns) | 69.5 | 75.0 | settle1 |
+| differential phase margin (deg) | 62.9 | 61.2 | stb1 |
+| common-mode phase margin (deg) | 80.2 | 78.0 | stb1 |
+| differential gain margin (dB) | 18.8 | 17.4 | stb1 |
+| common-mode gain margin (dB) | 26.5 | 26.8 | stb1 |
+| differential crossover (MHz) | 15.3 | 14.6 | stb1 |
+| clocked output common mode against vcm (mV) | -4.03 | -1.86 | stb1 |
+| settling to 0.05% (ns) | 75.0 | 81.8 | settle1 |
+| pad overshoot of the test step (%) | 8.78 | 10.4 | testmode |
+
+The extracted OTA1 carries 2.1 pF of wiring capacitance, most of it on the supplies. Of the signal nodes, gnp and gnn carry about 130 fF each, 85 fF of it between the plates of their Miller capacitor beside its 2 pF, and the top-source drains topp and topn about 110 fF each.
 
 ### Cost of a period
 

@@ -73,6 +73,7 @@ crossings: build
 	for bench in startup settle1 stb1 stb2 comparator; do for corner in $(CROSSINGS); do \
 	signoff sim sweeps/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
 	> build/crossings/$$bench-$$corner.log 2>&1 || echo "$$bench at $$corner failed"; done; done
+	$(PYTHON) analysis/crossings.py build/crossings doc/corners_table.rst
 
 clean:
 	rm -rf build

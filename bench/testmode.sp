@@ -22,6 +22,8 @@ Xholdbuf holdraw 0 0 vddb vddb int1_hold sky130_fd_sc_hd__buf_2
 Xmidbuf midraw 0 0 vddb vddb dac1_mid sky130_fd_sc_hd__buf_2
 Vbufen buf_en 0 {vdd}
 
+* Default integration and tolerances. Gear with KLU and bypass at default tolerances
+* reads the pad overshoot near 9% at tt, where tight tolerances give 5.1 to 5.7%.
 .tran {period} {(nframe+9+nhold)*period} 0 {period/20}
 
 .control

@@ -61,6 +61,19 @@ The dc and sine benches use Gear integration with KLU and device bypass.
 
 **Non-overlap and window out of balance.** The first RC sizing (gap l = 100, lag l = 20) gave an ff_hot gap of 10.85 ns but only 218.7 ns of ss_cold window and 0.83 ns of ph1d lag at ff_hot. Gap l = 85 and lag l = 40 give 9.38 ns, at least 1.46 ns and 218.5 ns.
 
+Simulator settings
+------------------
+
+The dc, sine and loop benches run Gear integration with KLU and device bypass. With the default tolerances the 256-period loop bench at tt takes about 238 time points a period, 27% of them rejected, and 198 s of one core on a busy machine. Looser settings were tried on scratch copies of the loop deck to halve that, and each was judged by the integrator states against the difference equations, the DAC levels and the decisions against the sign of y2. The decks now run ten times the default charge tolerance with step guards on the comparator, which keeps the loop bench as exact as before at every corner for 0.7 to 0.8 of the time. Every setting that came closer to half failed in one of the ways below.
+
+**Decisions lost with a looser charge or truncation tolerance.** With chgtol = 1e-13 a 48-period run at tt took 103 points a period and decided 4 of 31 periods against y2, once at 405 mV. The StrongARM's nodes hold a few fC, so the charge tolerance stops limiting the step there, and the strobe and the whole regeneration fell into one or two steps of about 0.8 ns. trtol = 20 failed the same way (5 of 31, up to 96 mV) and left 51 mV on y1 after the reset instead of 2.5 mV. chgtol = 3e-14 still lost one decision in 31, at 16 mV, for 0.77 of the time.
+
+**Step guards on the comparator.** A controlled source that copies the strobe, or outp minus outn, onto a capacitor of its own gives the truncation check a charge to watch without loading the circuit. With chgtol = 1e-13 and 1 pF guards on both, the loop bench at tt, ss_cold and ff_hot decided two periods against y2, both within 1.1 mV of zero, and this is the setting the decks use. With chgtol = 3e-13 the same guards lost no decision at tt in 0.54 of the time, while a 100 fF strobe guard lost 7 of 235 at up to 43 mV, and the whole sine bench with it read 46.7 dB at tt against 86.0 dB with the default tolerances. With chgtol = 1e-12, trtol = 14 and guards that saturate at 0.1 V, the loop was exact at tt and ff_hot in 0.37 to 0.41 of the time. A guard only shortens the step when the check sees its charge, though, and with the larger charge tolerance a linear guard let the strobe rise inside one step of 0.6 ns at ss_cold, and 8 decisions went against y2 (up to 42 mV). reltol = 2e-3 with guards lost a decision at 12 mV.
+
+**Bit latch flipped between strobes at ss_cold.** Four guarded settings looser than chgtol = 1e-13 were run at ss_cold, and all failed there in the same way. The comparator's NAND latch changed state with no strobe, in steps of 2 to 8 ns while ph1, ph1d or ph2d rose and the DAC selects switched, so the two DACs used different bits. With chgtol = 1e-12 and trtol = 14 two transfers left y2 401 mV from its equation, and with chgtol = 3e-13 the loop went into overload with y2 at 1.65 V. A 1 pF guard on q minus qb did not stop it (two flips). 30 fF on q and qb, as on the clock generator's latches, cut the comparator bench's set margin at ss_cold from 1.07 to 0.44 ns and was not kept. With the default tolerances, and with chgtol = 1e-13 and the guards, the loop bench at ss_cold loses no transfer in 235 periods.
+
+**Test-step overshoot with Gear integration.** The testmode bench runs the trapezoidal rule at default tolerances and reads 5.49% at the pads at tt. With the whole-circuit options (Gear, KLU, bypass) it read 9.23%, and 8.12% without bypass, where reltol = 1e-4 gives 5.11% (trapezoidal) and 5.66% (Gear). The testmode bench therefore keeps its own settings.
+
 Benches
 -------
 

@@ -105,7 +105,21 @@ The figures come from `signoff run signoff/ota1.toml`. The shortfall at ff_hot b
 
 ### Cost of a period
 
-A whole-circuit period at tt costs 0.54 to 0.57 s of one core on the netlist that CI runs (about 390 MOSFETs; Gear integration, KLU and device bypass, as in the dc and sine decks). A 209-period copy of the sine deck took 112 s, and the sine bench itself, 4233 periods, took 39 min 57 s of one core (2397 s, 0.566 s a period) with up to seven other runs on the machine. The records were sized from this: the sine run stays under 45 minutes, and the dc bench's 521 periods take about 10 minutes a corner.
+A whole-circuit period at tt costs about 240 time points on the netlist that CI runs (about 390 MOSFETs) with Gear integration, KLU, device bypass and the default tolerances, and 27% of those points are rejected. The dc, sine and loop decks now run ten times the default charge tolerance, with two step guards that keep the comparator's strobe and regeneration in short steps. That takes about 165 points a period and 0.7 to 0.8 of the time at every corner, and the loop bench stays as exact as it was. The figures below are schematic runs made with `signoff sim` on a copy of the configuration without the layout keys, on a machine with about eight runs on eight cores.
+
+| Run | Default tolerances | chgtol = 1e-13 and guards |
+|---|---|---|
+| loop, 256 periods, tt (s) | 198 | 136 |
+| loop, 256 periods, ss_cold (s) | 196 | 158 |
+| loop, 256 periods, ff_hot (s) | 162 | 128 |
+| sine, 4233 periods, tt (min) | 51.9 | 41.8 |
+| sine SNDR, tt (dB) | 85.99 | 88.65 |
+| dc, 521 periods, tt (s) | 896 | 553 |
+| dc density, and power (mW), tt | 0.625, 0.678 | 0.625, 0.678 |
+
+The SNDR figures differ by 2.7 dB, which one 4096-sample record of this tone cannot resolve. The loop's difference equations alone (the model) read anywhere from 78.7 to 92.8 dB on it when the input is offset by up to ±0.1 mV. The loop bench judges the settings instead. With the guards its state errors are no larger than before at every corner, with no lost transfer, no DAC mismatch and no decision against y2 beyond 1.1 mV.
+
+Halving the cost needs looser settings still, and those lose comparator decisions at tt or let the bit latch flip between strobes at ss_cold (Design failures, Simulator settings). The 30 fF on the clock generator's latches costs nothing measurable (190 s for the tt loop without them). The sine bench's time-out should be 75 minutes. That is 1.8 times the guarded run on a loaded machine and 1.4 times the run with default tolerances, and it leaves 45 minutes inside CI's 120.
 
 ## Using it
 

@@ -90,8 +90,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - 16
      - A clean-clone CI run ended SIGNOFF FAIL because the sine bench had not finished within its 60 minutes at tt on a loaded machine. Looser tolerances halved the time but broke the loop (43.8 dB with chgtol = 1e-13 and trtol = 20).
      - serious
-     - COSTFIX
-     - COSTCOVER
+     - No setting or saving was found that halves the cost with the accuracy kept, because the comparator's few femtocoulombs lose decisions once the charge tolerance is loosened further. A tenfold charge tolerance (chgtol = 1e-13) with two step guards on the comparator, bench-side sources that copy the strobe and the latch difference onto 1 pF of their own so that the step control keeps short steps through each decision, brings a period to 0.69, 0.81 and 0.79 of its cost at tt, ss_cold and ff_hot. The sine has 75 minutes, 1.8 times its run on a loaded machine.
+     - rows ``dac_levels`` and ``loop_transfers`` (loop, with the same settings, at every corner), row ``function_tt``
    * - 17
      - Charge lost in the first integrator: transfers 0.58 and 0.77 V off the difference equation at ss_cold, about a1 times the DAC's full 1.6 V.
      - serious
@@ -125,7 +125,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - 23
      - The benches fed vrefp, vrefn and vcm from ideal sources on the pins, which hides the DAC's signal-dependent charge.
      - minor
-     - REFFIX
+     - The harness feeds each reference through 100 ohm (``rref``). The dc density stayed at 0.625 and the tt sine read 85.99 dB against 85.5 dB before (schematic), so no on-chip decoupling was added.
      - dc and sine, with ``rref`` in the harness
    * - 24
      - The plan allowed 3 ns for a 1 mV decision at ss_cold, but the strobe lasts 1.9 ns there and about 1.5 ns where slow transistors meet low passives.

@@ -27,7 +27,9 @@ Vbufen buf_en 0 {vdd}
 
 * Default integration and tolerances. Gear with KLU and bypass at default tolerances
 * reads the pad overshoot near 9% at tt, where tight tolerances give 5.1 to 5.7%.
-.tran {period} {(nframe+9+nhold)*period} 0 {period/20}
+* Steps of at most about 1 ns. With period/20, one 7.7 ns step at ss_cold spanned ph1's rising
+* edge, and the hold latch, closed at the time, came out of it on its other state.
+.tran {period} {(nframe+9+nhold)*period} 0 {period/500}
 
 .control
 set wr_singlescale

@@ -78,6 +78,8 @@ The dc, sine and loop benches run Gear integration with KLU and device bypass. W
 
 **Bit latch flipped between strobes at ss_cold.** Four guarded settings looser than chgtol = 1e-13 were run at ss_cold, and all failed there in the same way. The comparator's NAND latch changed state with no strobe, in steps of 2 to 8 ns while ph1, ph1d or ph2d rose and the DAC selects switched, so the two DACs used different bits. With chgtol = 1e-12 and trtol = 14 two transfers left y2 401 mV from its equation, and with chgtol = 3e-13 the loop went into overload with y2 at 1.65 V. A 1 pF guard on q minus qb did not stop it (two flips). 30 fF on q and qb, as on the clock generator's latches, cut the comparator bench's set margin at ss_cold from 1.07 to 0.44 ns and was not kept. With the default tolerances, and with chgtol = 1e-13 and the guards, the loop bench at ss_cold loses no transfer in 235 periods.
 
+**Hold latch flipped in one long step of the test frame.** The testmode bench on the extracted OTA1 at ss_cold read a step of 0.006 mV and one retimed edge inside a phase. Saving the hold chain showed one 7.7 ns time step that spanned ph1's rising edge, in which hold1 rose, as it should, and the phi2 latch that makes hold, closed at the time, came out on its other state. The input switches then stayed open in the sampling period. The 30 fF on the storage node does not help against a step that long, because its companion conductance is only a few uS. The testmode deck now limits its steps to about 1 ns (period/500), and the same run reads a 100.1 mV step.
+
 **Test-step overshoot with Gear integration.** The testmode bench runs the trapezoidal rule at default tolerances, and before the first OTA was redesigned it read 5.49% at the pads at tt. With the whole-circuit options (Gear, KLU, bypass) it read 9.23%, and 8.12% without bypass, where reltol = 1e-4 gives 5.11% (trapezoidal) and 5.66% (Gear). The testmode bench therefore keeps its own settings.
 
 Benches

@@ -41,39 +41,67 @@ The first integrator samples the input on 2 pF capacitors (Cs1, cap_mim_m3_1) in
 
 ## Results
 
-All figures below come from schematic simulations made before the first OTA and the CMFB were drawn, by `signoff sim signoff/modulator.toml BENCH --corner CORNER` on 2026-12-25, with the blocks' wire-load estimates in place. The models configuration now simulates the extracted OTA1 and CMFB (see Layout below), so these rows are due to be run again. A dash means the row is judged at tt only. Rows that miss are on `signoff/pending`.
+The results come from the sign-off run of CI (`make test`, which runs `signoff run` on both configurations) on a clean clone on 2026-12-26, with the circuits and benches of this commit. In those runs OTA1 and the CMFB are simulated from their extracted layouts (capacitance only) and every other block from its schematic, so the column "Source" says extracted wherever a bench holds the first integrator. A dash means the row is judged at tt only. Rows that are not built yet are on `signoff/pending`.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| function_tt | SNDR at -6 dBFS, 4096 samples (dB) | ≥ 76 | 85.5 | – | – | sine |
-| function | bit density at 0.25 FS | 0.615 to 0.635 | 0.625 | 0.625 | 0.625 | dc |
-| power | total power (mW) | ≤ 1.0 | 0.678 | (0.444) | (1.004) | dc |
-| offset | input offset, mean ± 3 sigma of 30 samples (mV) | ±12 | -6.33 to +6.13 | – | – | offset1 |
-| phase_margin_dm | first integrator, differential (deg) | ≥ 55 | 65.8 | 68.6 | 63.3 | stb1 |
-| phase_margin_cm | first integrator, common mode (deg) | ≥ 55 | 72.6 | 74.7 | 71.2 | stb1 |
-| gain_margin_dm | first integrator, differential (dB) | ≥ 10 | 21.6 | 21.2 | 18.8 | stb1 |
-| gain_margin_cm | first integrator, common mode (dB) | ≥ 10 | 28.1 | 26.3 | 30.9 | stb1 |
-| stb1_operating_point | frozen against clocked common modes (mV) | ≤ 5 | 3.62 | **7.25** | **6.93** | stb1 |
-| settling | 0.05% of the clocked step (ns) | ≤ 200 | 69.9 | 77.2 | 67.2 | settle1 |
-| test_overshoot (stretch) | pad overshoot of the test step (%) | ≤ 12 | 5.64 | 3.52 | 9.25 | testmode |
-| phase_margin_dm_2 | second integrator, differential (deg) | ≥ 55 | 74.6 | 85.7 | 71.5 | stb2 |
-| phase_margin_cm_2 | second integrator, common mode (deg) | ≥ 55 | 75.4 | 80.4 | 72.1 | stb2 |
-| gain_margin_dm_2 | second integrator, differential (dB) | ≥ 10 | 21.8 | 18.2 | 22.6 | stb2 |
-| gain_margin_cm_2 | second integrator, common mode (dB) | ≥ 10 | 26.0 | 22.3 | 30.0 | stb2 |
-| stb2_operating_point | frozen against clocked common modes (mV) | ≤ 5 | **5.48** | **11.5** | **14.6** | stb2 |
-| bias_startup | settle_us after a 2 us ramp / 200 us ramp | 0 to 20 | 0.60 / 0 | 0.95 / 0 | 0.31 / 0 | startup |
-| bias_running_current | ib1 of the steady copy (uA) | 5 to 20 | 9.87 | 6.92 | 13.7 | startup |
-| ota1_thermal_noise | 30 Hz to 8 kHz, input-referred (uV rms) | ≤ 6.3 | 1.75 | – | – | noise1 |
-| ota1_flicker_noise | 30 Hz to 8 kHz, input-referred (uV rms) | ≤ 6.3 | **8.59** | – | – | noise1 |
-| testmode_step | test step at the integrator (mV) | 90 to 110 | 100.0 | 100.1 | 99.7 | testmode |
-| testmode_input_common_mode | virtual grounds against vcmi in the step (mV) | ±10 | 0.77 | 0.14 | 0.47 | testmode |
-| control_retiming | retimed edges inside a phase they gate | 0 | 0 | 0 | 0 | testmode |
-| comparator_decision | strobe width less bit-latch set time, 1 mV input (ns) | ≥ 0 | 0.926 | 1.07 | 0.753 | comparator |
-| comparator_sign | wrong decisions of 30, 1 mV alternating and after 0.5 V | 0 | 0 | 0 | 0 | comparator |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| function_tt | SNDR at -6 dBFS, 4096 samples (dB) | ≥ 76 | 81.0 | – | – | sine | extracted |
+| function | bit density at 0.25 FS | 0.615 to 0.635 | 0.623 | 0.625 | 0.625 | dc | extracted |
+| power | total power (mW) | ≤ 1.0 | 0.729 | (0.471) | (1.089) | – | – | dc | extracted |
+| offset | input offset, mean ± 3 sigma of 30 samples (mV) | ±12 | -4.71 to +4.50 | – | – | offset1 | extracted |
+| phase_margin_dm | first integrator, differential (deg) | ≥ 55 | 61.2 | 62.0 | 60.6 | stb1 | extracted |
+| phase_margin_cm | first integrator, common mode (deg) | ≥ 55 | 78.0 | 74.1 | 78.0 | stb1 | extracted |
+| gain_margin_dm | first integrator, differential (dB) | ≥ 10 | 17.4 | 16.5 | 16.3 | stb1 | extracted |
+| gain_margin_cm | first integrator, common mode (dB) | ≥ 10 | 26.8 | 27.6 | 28.9 | stb1 | extracted |
+| stb1_virtual_ground_cm | clocked virtual grounds against vcmi (mV) | ±10 | 0.32 | 0.40 | 0.25 | stb1 | extracted |
+| stb1_output_cm | clocked outputs against vcm (mV) | ±10 | -1.86 | -0.23 | -4.13 | stb1 | extracted |
+| stb1_cmc_margin | cmc device's least of saturation and overdrive margin (mV) | ≥ 0 | 182 | 136 | 223 | stb1 | extracted |
+| stb1_frozen_convergence | frozen against clocked common modes (mV) | ≤ 2 | 0.24 | 0.81 | 0.30 | stb1 | extracted |
+| settling | 0.05% of the clocked step (ns) | ≤ 200 | 81.8 | 98.9 | 70.4 | settle1 | extracted |
+| settle1_step | step against a1 (u - v) (%) | ±1 | -0.10 | +0.07 | -0.30 | settle1 | extracted |
+| reset_y1 | first integrator at the end of reset (mV) | ≤ 10 | 0.31 | 0.33 | 0.31 | settle1 | extracted |
+| test_overshoot (stretch) | pad overshoot of the test step (%) | ≤ 12 | 8.44 | 2.97 | 11.2 | testmode | extracted |
+| testmode_step | test step at the integrator (mV) | 90 to 110 | 99.97 | 100.15 | 99.78 | testmode | extracted |
+| testmode_input_common_mode | virtual grounds against vcmi in the step (mV) | ±10 | 0.64 | 1.73 | 0.64 | testmode | extracted |
+| control_retiming | retimed edges inside a phase they gate | 0 | 0 | 0 | 0 | testmode | extracted |
+| dac_levels | periods with a DAC level other than the bit, of 235 checked | 0 | 0 | 0 | 0 | loop | extracted |
+| loop_transfers | periods more than 20 mV off the difference equations | 0 | 0 | 0 | 0 | loop | extracted |
+| ota1_thermal_noise | 30 Hz to 8 kHz, input-referred (uV rms) | ≤ 6.3 | 1.80 | – | – | noise1 | extracted |
+| ota1_flicker_noise | 30 Hz to 8 kHz, input-referred (uV rms) | ≤ 6.3 | 6.02 | – | – | noise1 | extracted |
+| phase_margin_dm_2 | second integrator, differential (deg) | ≥ 55 | 71.8 | 75.7 | 71.3 | stb2 | schematic OTA2, extracted CMFB |
+| phase_margin_cm_2 | second integrator, common mode (deg) | ≥ 55 | 76.9 | 78.7 | 75.7 | stb2 | schematic OTA2, extracted CMFB |
+| gain_margin_dm_2 | second integrator, differential (dB) | ≥ 10 | 22.1 | 17.9 | 23.0 | stb2 | schematic OTA2, extracted CMFB |
+| gain_margin_cm_2 | second integrator, common mode (dB) | ≥ 10 | 24.7 | 22.5 | 27.0 | stb2 | schematic OTA2, extracted CMFB |
+| stb2_virtual_ground_cm | clocked virtual grounds against vcmi (mV) | ±10 | 0.70 | 0.83 | 2.49 | stb2 | schematic OTA2, extracted CMFB |
+| stb2_output_cm | clocked outputs against vcm (mV) | ±10 | -2.85 | +2.24 | -2.76 | stb2 | schematic OTA2, extracted CMFB |
+| stb2_cmc_margin | cmc device's least margin (mV) | ≥ 0 | 361 | 268 | 434 | stb2 | schematic OTA2, extracted CMFB |
+| stb2_frozen_convergence | frozen against clocked common modes (mV) | ≤ 2 | 0.32 | 0.23 | 0.15 | stb2 | schematic OTA2, extracted CMFB |
+| bias_startup | settle_us after a 2 us ramp / 200 us ramp | 0 to 20 | 0.65 / 0 | 1.00 / 0 | 0.29 / 0 | startup | schematic |
+| bias_running_current | ib1 of the steady copy (uA) | 5 to 20 | 9.87 | 6.92 | 13.7 | startup | schematic |
+| comparator_decision | strobe width less bit-latch set time, 1 mV input (ns) | ≥ 0 | 0.927 | 1.07 | 0.753 | comparator | schematic |
+| comparator_sign | wrong decisions of 30, 1 mV alternating and after 0.5 V | 0 | 0 | 0 | 0 | comparator | schematic |
 
-Power is judged at tt only; the other corners are shown in brackets. The margin shifts from 0.1 to 1 Gohm of bias resistance are below 0.05 degrees in every case (rows `stb1_phase_shift_*`, `stb2_phase_shift_*`). The hold-phase (ph1) margins of the first integrator are 69.8, 71.8 and 65.8 degrees differential at tt, ss_cold and ff_hot, for information.
+Power is judged at tt only; the other corners are shown in brackets. The margin shifts from 0.1 to 1 Gohm of bias resistance stay below 0.2 degrees in every case (rows `stb1_phase_shift_*`, `stb2_phase_shift_*`). The output common mode of the first integrator starts up within 7.9, 10.9 and 7.9 periods of the end of the supply ramp at tt, ss_cold and ff_hot (stb1, cm_startup_periods, extracted), against 10.9 periods at tt before the top sources were split (schematic).
 
-In the comparator bench the strobe lasts 1.45, 1.92 and 1.14 ns and the bit latch sets 0.52, 0.85 and 0.39 ns after the strobe rises, at tt, ss_cold and ff_hot. The same bench at the five crossings of `sweeps/crossings.toml` leaves at least 0.15 ns, at ss_cold_rclow, where low passives shorten the strobe to 1.00 ns while the latch still needs 0.85 ns.
+The first integrator's rows on the schematic, from `signoff sim signoff/modulator.toml BENCH --corner CORNER --schematic` on 2026-12-25 and 2026-12-26, stand beside the extracted ones above as follows.
+
+| Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | Bench |
+|---|---|---|---|---|---|---|---|
+| differential phase margin (deg) | 62.9 | 61.2 | 64.4 | 62.0 | 61.9 | 60.6 | stb1 |
+| common-mode phase margin (deg) | 80.2 | 78.0 | 77.4 | 74.1 | 80.0 | 78.0 | stb1 |
+| differential gain margin (dB) | 18.8 | 17.4 | 18.5 | 16.5 | 17.3 | 16.3 | stb1 |
+| common-mode gain margin (dB) | 26.5 | 26.8 | 27.3 | 27.6 | 29.2 | 28.9 | stb1 |
+| settling to 0.05% (ns) | 74.9 | 81.8 | 78.8 | 98.9 | 73.2 | 70.4 | settle1 |
+| step against a1 (u - v) (%) | -0.04 | -0.10 | +0.14 | +0.07 | -0.23 | -0.30 | settle1 |
+| first integrator at the end of reset (mV) | 0.00002 | 0.31 | 0.00005 | 0.33 | 0.00003 | 0.31 | settle1 |
+| pad overshoot of the test step (%) | 7.60 | 8.44 | 2.78 | 2.97 | 10.25 | 11.2 | testmode |
+| test step at the integrator (mV) | 99.96 | 99.97 | 100.14 | 100.15 | 99.76 | 99.78 | testmode |
+
+The comparator bench at the five crossings of `sweeps/crossings.toml` leaves at least 0.15 ns, at ss_cold_rclow, where low passives shorten the strobe to 1.00 ns while the latch still needs 0.85 ns. Every block's shortest bench at the crossings is tabled in the corners document (Corners and crossings), with the corner offset runs.
+
+### Corner sines
+
+`make sine-corners` runs the sine bench once at ss_cold and once at ff_hot on the schematic, outside CI, with the bench's settings (Gear, KLU, bypass, chgtol = 1e-13 and the step guards). Its run on 2026-12-26 read 84.6 dB at ff_hot and 49.8 dB at ss_cold, against the 76 dB of function_tt. The ss_cold figure is a design failure whose cause is not found yet (Design failures, Integrators), and it stands on `signoff/pending` as `sine_ss_cold`. An earlier run at ss_cold with the default tolerances did not finish within the bench's 60 minutes at the time, on a loaded machine.
 
 The behavioural-model rows (sndr, model_agreement, and the dynamic_range stretch row) and the controller's rows wait for those parts; `signoff/pending` lists them.
 
@@ -113,13 +141,13 @@ The figures come from `signoff run signoff/ota1.toml`. The schematic reads 76.4,
 | differential crossover (MHz) | 15.3 | 14.6 | stb1 |
 | clocked output common mode against vcm (mV) | -4.03 | -1.86 | stb1 |
 | settling to 0.05% (ns) | 75.0 | 81.8 | settle1 |
-| pad overshoot of the test step (%) | 8.78 | 10.4 | testmode |
+| pad overshoot of the test step (%) | 7.60 | 8.44 | testmode |
 
 The extracted OTA1 carries 2.1 pF of wiring capacitance, most of it on the supplies. Of the signal nodes, gnp and gnn carry about 130 fF each, 85 fF of it between the plates of their Miller capacitor beside its 2 pF, and the top-source drains topp and topn about 110 fF each.
 
 ### Cost of a period
 
-A whole-circuit period at tt costs about 240 time points on the netlist that CI runs (about 390 MOSFETs) with Gear integration, KLU, device bypass and the default tolerances, and 27% of those points are rejected. The dc, sine and loop decks now run ten times the default charge tolerance, with two step guards that keep the comparator's strobe and regeneration in short steps. That takes about 165 points a period and 0.7 to 0.8 of the time at every corner, and the loop bench stays as exact as it was. The figures below are schematic runs made with `signoff sim` on a copy of the configuration without the layout keys, on a machine with about eight runs on eight cores.
+A whole-circuit period at tt costs about 240 time points on the netlist that CI runs (about 390 MOSFETs) with Gear integration, KLU, device bypass and the default tolerances, and 27% of those points are rejected. The dc, sine and loop decks now run ten times the default charge tolerance, with two step guards that keep the comparator's strobe and regeneration in short steps. That takes about 165 points a period and 0.7 to 0.8 of the time at every corner, and the loop bench stays as exact as it was. The figures below are schematic runs of the circuit before the first OTA's redesign, made with `signoff sim` on a copy of the configuration without the layout keys, on a machine with about eight runs on eight cores.
 
 | Run | Default tolerances | chgtol = 1e-13 and guards |
 |---|---|---|
@@ -131,9 +159,13 @@ A whole-circuit period at tt costs about 240 time points on the netlist that CI 
 | dc, 521 periods, tt (s) | 896 | 553 |
 | dc density, and power (mW), tt | 0.625, 0.678 | 0.625, 0.678 |
 
-The SNDR figures differ by 2.7 dB, which one 4096-sample record of this tone cannot resolve. The loop's difference equations alone (the model) read anywhere from 78.7 to 92.8 dB on it when the input is offset by up to ±0.1 mV. The loop bench judges the settings instead. With the guards its state errors are no larger than before at every corner, with no lost transfer, no DAC mismatch and no decision against y2 beyond 1.1 mV.
+The SNDR figures differ by 2.7 dB, about the scatter of one 4096-sample record of this tone (design review, case 4), so the loop bench judges the settings instead. With the guards its state errors are no larger than before at every corner, with no lost transfer, no DAC mismatch and no decision against y2 beyond 1.1 mV.
 
-Halving the cost needs looser settings still, and those lose comparator decisions at tt or let the bit latch flip between strobes at ss_cold (Design failures, Simulator settings). The 30 fF on the clock generator's latches costs nothing measurable (190 s for the tt loop without them). The sine bench's time-out should be 75 minutes. That is 1.8 times the guarded run on a loaded machine and 1.4 times the run with default tolerances, and it leaves 45 minutes inside CI's 120.
+Halving the cost needs looser settings still, and those lose comparator decisions at tt or let the bit latch flip between strobes at ss_cold (Design failures, Simulator settings). The 30 fF on the clock generator's latches costs nothing measurable (190 s for the tt loop without them). The sine bench's time-out is 75 minutes. That is 1.8 times the guarded run on a loaded machine and 1.4 times the run with default tolerances, and it leaves 45 minutes inside CI's 120.
+
+### Cost of CI
+
+That clean-clone CI run took 67 minutes on 8 cores and 185 core-minutes (user time of `.ci/run`), with four other simulations on the machine. The sine bench at tt took about 65 minutes of one core on the extracted core and is the critical path, and the dc bench took 19.5, 22.8 and 20.9 minutes at tt, ss_cold and ff_hot (ngspice's own elapsed times). The other benches were not timed one by one. The total is over the 150 core-minutes that CI may use, and that stands on `signoff/pending` as `ci_cost`.
 
 ## Using it
 
@@ -142,7 +174,7 @@ The project needs the `signoff` command (the project's sign-off, installed on th
     make setup && PATH=$PWD/build/venv/bin:$PATH make main    # the whole modulator on transistors at tt (dc and sine)
     make setup && PATH=$PWD/build/venv/bin:$PATH make test    # tests, then signoff run, then the open list
 
-`make test` is the test command that `.ci/run` runs. One bench at one corner runs with `signoff sim signoff/modulator.toml BENCH --corner tt`.
+`make test` is the test command that `.ci/run` runs. Three targets run what CI leaves out: `make sine-corners` (the sine at ss_cold and ff_hot), `make offset-corners` (the 30 offset samples at ss_cold and ff_hot) and `make crossings` (each block's shortest bench at the crossings, which also types out the corners document's table). One bench at one corner runs with `signoff sim signoff/modulator.toml BENCH --corner tt`.
 
 ## Layout of the repository
 

@@ -42,7 +42,7 @@ Integrators
 
 **The rst pin left the first integrator running.** rst cleared the bit and the second integrator, and only int1_rst reached rst1. rst now reaches rst1 through the NOR ahead of the phi1 latch. The loop bench pulses rst for eight periods with int1_rst held low, after which y1 reads 0.54, 2.9 and 0.10 mV at tt, ss_cold and ff_hot. The second integrator keeps 54 to 57 mV at tt and ss_cold, because its OTA runs open-loop against the output short with its compensation still charged.
 
-**Sine at ss_cold far under the 76 dB of function_tt (open).** ``make sine-corners`` read 49.8 dB at ss_cold and 84.6 dB at ff_hot (schematic, 2026-12-26, with the charge tolerance of 1e-13 and the step guards). The in-band floor at ss_cold is flat at about -58 dB a bin, so an error enters the loop unshaped, and a residual of the fitted tone shows it in bursts (near period 1270 and in the last 256 periods of the record) over a floor about five times that of ff_hot. A 1235-period copy of the loop bench at ss_cold with the same settings followed the difference equations with no DAC level against the bit and no lost transfer (y1 within 1.0 mV, y2 within 3.2 mV), so the cause is not yet found. A sine run at ss_cold with the default tolerances is the next step, to tell the settings from the circuit.
+**Sine at ss_cold far under the 76 dB of function_tt (open).** ``make sine-corners`` read 49.8 dB at ss_cold and 84.6 dB at ff_hot (schematic, 2026-12-26, with the charge tolerance of 1e-13 and the step guards). The in-band floor at ss_cold is flat at about -58 dB a bin, so an error enters the loop unshaped, and a residual of the fitted tone shows it in bursts (near period 1270 and in the last 256 periods of the record) over a floor about five times that of ff_hot. A 1235-period copy of the loop bench at ss_cold with the same settings followed the difference equations with no DAC level against the bit and no lost transfer (y1 within 1.0 mV, y2 within 3.2 mV), so the loop checks do not see the cause. A sine run at ss_cold with the default tolerances (Gear, KLU, bypass, no step guards; scratch copy of the sine deck, schematic) read 71.8 dB. The looser charge tolerance is therefore responsible for most of the loss, and the settings are not accurate for the long sine at ss_cold, although the loop bench finds no fault there. The 4 dB that remain are still under 76 dB and are not explained either.
 
 Bias
 ----

@@ -101,7 +101,7 @@ The comparator bench at the five crossings of `sweeps/crossings.toml` leaves at 
 
 ### Corner sines
 
-`make sine-corners` runs the sine bench once at ss_cold and once at ff_hot on the schematic, outside CI, with the bench's settings (Gear, KLU, bypass, chgtol = 1e-13 and the step guards). Its run on 2026-12-26 read 84.6 dB at ff_hot and 49.8 dB at ss_cold, against the 76 dB of function_tt. The ss_cold figure is a design failure whose cause is not found yet (Design failures, Integrators), and it stands on `signoff/pending` as `sine_ss_cold`. An earlier run at ss_cold with the default tolerances did not finish within the bench's 60 minutes at the time, on a loaded machine.
+`make sine-corners` runs the sine bench once at ss_cold and once at ff_hot on the schematic, outside CI, with the bench's settings (Gear, KLU, bypass, chgtol = 1e-13 and the step guards). Its run on 2026-12-26 read 84.6 dB at ff_hot and 49.8 dB at ss_cold, against the 76 dB of function_tt. A scratch copy of the sine deck with the default tolerances (no step guards) read 71.8 dB at ss_cold. So the bench's looser charge tolerance costs most of the ss_cold figure, although the loop bench finds no fault there, and the rest of the shortfall is not explained yet (Design failures, Integrators). It stands on `signoff/pending` as `sine_ss_cold`.
 
 The behavioural-model rows (sndr, model_agreement, and the dynamic_range stretch row) and the controller's rows wait for those parts; `signoff/pending` lists them.
 
@@ -165,7 +165,7 @@ Halving the cost needs looser settings still, and those lose comparator decision
 
 ### Cost of CI
 
-That clean-clone CI run took 67 minutes on 8 cores and 185 core-minutes (user time of `.ci/run`), with four other simulations on the machine. The sine bench at tt took about 65 minutes of one core on the extracted core and is the critical path, and the dc bench took 19.5, 22.8 and 20.9 minutes at tt, ss_cold and ff_hot (ngspice's own elapsed times). The other benches were not timed one by one. The total is over the 150 core-minutes that CI may use, and that stands on `signoff/pending` as `ci_cost`.
+The last clean-clone CI run of these circuits and benches (2026-12-26) took 57 minutes on 8 cores and 156 core-minutes (user time of `.ci/run`), with one other simulation on the machine for most of it. An earlier run of the same benches beside four other simulations took 67 minutes and 185 core-minutes. The sine bench at tt takes about an hour of one core on the extracted core and is the critical path, and the dc bench took 15.0, 17.4 and 15.4 minutes at tt, ss_cold and ff_hot (ngspice's own elapsed times, last run). The other benches were not timed one by one. The total is over the 150 core-minutes that CI may use, and that stands on `signoff/pending` as `ci_cost`.
 
 ## Using it
 

@@ -17,12 +17,7 @@ Vhold int1_hold 0 0
 Vmid dac1_mid 0 0
 Vbufen buf_en 0 0
 
-* integration and step guards as in the sine bench
-.options klu method=gear bypass=1 chgtol=1e-13
-Eguard_strobe guard_strobe 0 xdut.strobe 0 1
-Cguard_strobe guard_strobe 0 1p
-Eguard_latch guard_latch 0 xdut.xcomp.outp xdut.xcomp.outn 1
-Cguard_latch guard_latch 0 1p
+.include conversion.spice
 
 .tran {period} {(nagain+nrepeat+nsecond)*period} 0 {period/20}
 

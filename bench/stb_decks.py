@@ -113,11 +113,13 @@ wrdata cm_i_{tag}.txt ti
 '''
 
 
-# each OTA's cmc device (XMC), copied beside the bench
-CMC_DEVICE = {
-    1: "w=0.6 l=2 m=7 mult=7 ad=0.174 as=0.174 pd=1.78 ps=1.78",
-    2: "w=0.6 l=4 m=2 mult=2 ad=0.174 as=0.174 pd=1.78 ps=1.78",
-}
+def cmc_device(stage):
+    """Sizes of the stage's cmc device (XMC), read from its OTA so that the bench's copy follows it."""
+    for line in (Path(__file__).parent.parent / "circuit" / f"ota{stage}.spice").read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0] == "XMC":
+            return " ".join(fields[6:])
+    raise SystemExit(f"circuit/ota{stage}.spice has no XMC")
 
 
 def deck(stage):
@@ -131,7 +133,7 @@ def deck(stage):
     sample = {1: 0, 2: 0.55}[stage]
     return TEMPLATE.format(n=stage, which=which, phase=phase, phase2=phase2, sample=sample,
                            step1=int(stage == 1), step2=int(stage == 2), sweeps=sweeps,
-                           cmc_device=CMC_DEVICE[stage])
+                           cmc_device=cmc_device(stage))
 
 
 if __name__ == "__main__":

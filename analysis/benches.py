@@ -67,12 +67,8 @@ def stb(folder, deck_path):
     # common-mode start-up: periods after the supply ramp until the output midpoint stays
     # within 1 mV of where reset leaves it, for information
     period, nreset, ramp = deck.need(values, "period", "nreset", "tramp")
-    start = wrdata.read(folder / "cm_start.txt")
-    time = wrdata.column(start, "time")
-    names = [name for name in start if name != "time"]
-    if len(names) != 2:
-        raise MeasurementError("cm_start.txt must hold the two outputs of the integrator")
-    middle = (start[names[0]] + start[names[1]]) / 2
+    time, plus, minus = output_pair(folder / "cm_start.txt")
+    middle = (plus + minus) / 2
     ends = np.arange(1, int(nreset) + 1) * period
     ends = ends[ends > time[0]]
     samples = np.interp(ends, time, middle)
@@ -81,17 +77,21 @@ def stb(folder, deck_path):
     show("cm_startup_periods", (settled - ramp) / period)
 
     # overshoot of the closed loop's response to a small step in the break, for information
-    step = wrdata.read(folder / "step.txt")
-    time = wrdata.column(step, "time")
-    names = [name for name in step if name != "time"]
-    if len(names) != 2:
-        raise MeasurementError("step.txt must hold the two OTA outputs")
-    plus, minus = step[names[0]], step[names[1]]
+    time, plus, minus = output_pair(folder / "step.txt")
     for kind, wave, start, end in (("dm", plus - minus, tdm, tcm), ("cm", (plus + minus) / 2, tcm, time[-1])):
         overshoot = transient.overshoot_pct(time, wave, start, end)
         show(f"overshoot_{kind}_pct", overshoot)
         if overshoot > 0:
             show(f"pm_{kind}_from_overshoot_deg", margins.phase_margin_from_overshoot(overshoot / 100))
+
+
+def output_pair(path):
+    """Time and the two outputs of a stage from a wrdata file that holds those two alone."""
+    waves = wrdata.read(path)
+    names = [name for name in waves if name != "time"]
+    if len(names) != 2:
+        raise MeasurementError(f"{path.name} must hold the two outputs of the stage")
+    return wrdata.column(waves, "time"), waves[names[0]], waves[names[1]]
 
 
 def period_bits(folder, supply):

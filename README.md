@@ -161,7 +161,7 @@ A whole-circuit period at tt costs about 240 time points on the netlist that CI 
 
 The SNDR figures differ by 2.7 dB, about the scatter of one 4096-sample record of this tone (design review, case 4), so the loop bench judges the settings instead. With the guards its state errors are no larger than before at every corner, with no lost transfer, no DAC mismatch and no decision against y2 beyond 1.1 mV.
 
-Halving the cost needs looser settings still, and those lose comparator decisions at tt or let the bit latch flip between strobes at ss_cold (Design failures, Simulator settings). The 30 fF on the clock generator's latches costs nothing measurable (190 s for the tt loop without them). The sine bench's time-out is 75 minutes. That is 1.8 times the guarded run on a loaded machine and 1.4 times the run with default tolerances, and it leaves 45 minutes inside CI's 120.
+Halving the cost needs looser settings still, and those lose comparator decisions at tt or let the bit latch flip between strobes at ss_cold (Design failures, Simulator settings). The 30 fF on the clock generator's latches costs nothing measurable (190 s for the tt loop without them). The sine bench's time-out is 95 minutes. On the extracted core its run at tt took about 62 minutes in a loaded CI run, and a loaded machine runs ngspice up to 40% slower, so the time-out leaves that room and still ends inside CI's 120 minutes.
 
 ### Cost of CI
 

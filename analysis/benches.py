@@ -115,8 +115,12 @@ def dc(folder, deck_path):
     bits = record(period_bits(folder, supply), nreset, nrecord)
     show("density", digital.density(bits))
 
-    log = deck.log_values(folder / "run.log")
-    currents = deck.need(log, "supply_a", "refp_a", "refn_a", "cm_a", where="run.log")
+    period = deck.need(values, "period")[0]
+    supplies = wrdata.read(folder / "supplies.txt")
+    time = wrdata.column(supplies, "time", "supplies.txt")
+    start, end = (nreset + 1) * period, (nreset + nrecord + 1) * period
+    currents = [transient.average(time, wrdata.column(supplies, f"{source}#branch", "supplies.txt"), start, end)
+                for source in ("vdd", "vrefp", "vrefn", "vcm")]
     volts = [supply, corner_value("vrefp"), corner_value("vrefn"), corner_value("vcm")]
     # ngspice counts a source's current into its positive terminal
     show("power_mw", digital.power_mw([(v, -i) for v, i in zip(volts, currents)]))

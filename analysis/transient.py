@@ -68,3 +68,20 @@ def offset_mv(first, last, periods, gain):
     if periods <= 0 or gain <= 0:
         raise MeasurementError("the drift needs a positive number of periods and a positive gain")
     return float((last - first) / (periods * gain) * 1e3)
+
+
+def average(time, values, start, end):
+    """Time average of a waveform from start to end on its own points, with the window's edges interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(time) != len(values) or len(time) < 2 or not np.all(np.diff(time) > 0):
+        raise MeasurementError("a waveform needs rising time and one value a point")
+    # the run's last point is its stop time, which the deck's expression may miss by rounding
+    slack = 1e-9 * (time[-1] - time[0])
+    if start < time[0] or end > time[-1] + slack or end <= start:
+        raise MeasurementError(f"the window {start:.4g} to {end:.4g} s lies outside the record")
+    end = min(end, time[-1])
+    inside = (time > start) & (time < end)
+    grid = np.concatenate([[start], time[inside], [end]])
+    wave = np.interp(grid, time, values)
+    return float(np.sum(np.diff(grid) * (wave[1:] + wave[:-1]) / 2) / (end - start))

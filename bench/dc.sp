@@ -16,16 +16,15 @@ Vbufen buf_en 0 0
 .include conversion.spice
 
 .tran {period} {(nreset+nrecord+1)*period} 0 {period/20}
-.meas tran supply_a avg i(vdd) from={(nreset+1)*period} to={(nreset+nrecord+1)*period}
-.meas tran refp_a avg i(vrefp) from={(nreset+1)*period} to={(nreset+nrecord+1)*period}
-.meas tran refn_a avg i(vrefn) from={(nreset+1)*period} to={(nreset+nrecord+1)*period}
-.meas tran cm_a avg i(vcm) from={(nreset+1)*period} to={(nreset+nrecord+1)*period}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(bs) vdd#branch vrefp#branch vrefn#branch vcm#branch
 run
+* the supplies' average currents are taken from these points by the post; a .meas line
+* would make ngspice run the whole transient a second time in batch mode
+wrdata supplies.txt vdd#branch vrefp#branch vrefn#branch vcm#branch
 linearize v(bs)
 wrdata bits.txt v(bs)
 .endc

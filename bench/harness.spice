@@ -1,5 +1,8 @@
 * bench side of the whole modulator
 
+* KLU for the sparse solve: the same solution to rounding, about a fifth less time on these netlists
+.options klu
+
 * supply ramp, bench cells on their own supply so that power counts the IP alone
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vddb vddb 0 {vdd}

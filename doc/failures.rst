@@ -101,6 +101,8 @@ Benches
 
 **Frozen copy moved by the clocked copy's references.** With the bench references fed through 100 ohm, the clocked modulator's DAC charge moved the shared reference nodes, and the frozen copy's AC analysis and operating point followed them (stb1 at tt read its closed-loop step with 1.2 of overshoot and 38 mV between the copies). The frozen copy now has references of its own.
 
+**The dc bench ran its transient twice.** The dc bench took 15 to 17 minutes a corner in CI, 1.8 s a period against the sine's 0.8. Its log held two transient solutions: ngspice in batch mode runs a deck's analysis once more after the control section when the deck holds ``.meas`` lines, and the dc deck measured the supplies' average currents that way. Copies of the deck at tt on the extracted core, run side by side, took 845 s as it was and 464 s without its ``.meas`` lines, while a copy of the sine deck cut to the same 521 periods took 440 s. The deck now writes the four supply currents on the run's own points and the post averages them over the same window. The run at tt took 385 s and read the same density (0.623047) and power (0.729211 mW) as the last CI run (extracted core).
+
 **Noise referred through the wrong gain.** Referred to the reference input of the frozen network, OTA noise was scaled by the continuous-time noise gain, about 3.2. In the switched-capacitor integrator a slow OTA input error enters with a gain of 1, like an offset, so the bench refers the output noise to the OTA's own input through the measured feedback factor.
 
 Layout

@@ -61,3 +61,21 @@ def test_offset_from_drift():
     assert transient.offset_mv(0.116, 0.100, 16, 0.5) == pytest.approx(-2.0)
     with pytest.raises(MeasurementError):
         transient.offset_mv(0, 1, 0, 0.5)
+
+
+def test_average_of_a_ramp_and_a_pulse_on_uneven_points():
+    time = np.array([0.0, 0.1, 0.35, 0.5, 0.9, 1.0])
+    assert transient.average(time, 2 * time, 0.0, 1.0) == pytest.approx(1.0)
+    # window edges fall between points, so they are interpolated
+    assert transient.average(time, 2 * time, 0.2, 0.6) == pytest.approx(0.8)
+    pulse = np.array([0.0, 1e-9, 0.5 - 1e-9, 0.5, 1.0])
+    level = np.array([1.0, 1.0, 1.0, 0.0, 0.0])
+    assert transient.average(pulse, level, 0.0, 1.0) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_average_refuses_a_window_outside_the_record():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasurementError):
+        transient.average(time, time, 0.5, 1.5)
+    with pytest.raises(MeasurementError):
+        transient.average(time, time, 0.5, 0.5)

@@ -90,7 +90,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - 16
      - A clean-clone CI run ended SIGNOFF FAIL because the sine bench had not finished within its 60 minutes at tt on a loaded machine. Looser tolerances halved the time but broke the loop (43.8 dB with chgtol = 1e-13 and trtol = 20).
      - serious
-     - No setting or saving was found that halves the cost with the accuracy kept, because the comparator's few femtocoulombs lose decisions once the charge tolerance is loosened further. A tenfold charge tolerance (chgtol = 1e-13) with two step guards on the comparator, bench-side sources that copy the strobe and the latch difference onto 1 pF of their own so that the step control keeps short steps through each decision, brings a period to 0.69, 0.81 and 0.79 of its cost at tt, ss_cold and ff_hot. The sine has 95 minutes, 1.5 times its 62-minute run on the extracted core in a loaded CI run. The loop bench stays exact at every corner with them, but the whole sine at ss_cold read 49.8 dB with them against 71.8 dB with the default tolerances, so they are not accurate there (open).
+     - No setting or saving was found that halves the cost with the accuracy kept, because the comparator's few femtocoulombs lose decisions once the charge tolerance is loosened further. A tenfold charge tolerance (chgtol = 1e-13) with two step guards on the comparator, bench-side sources that copy the strobe and the latch difference onto 1 pF of their own so that the step control keeps short steps through each decision, brings a period to 0.69, 0.81 and 0.79 of its cost at tt, ss_cold and ff_hot. The sine has 95 minutes, 1.5 times its 62-minute run on the extracted core in a loaded CI run. The loop bench stays exact at every corner with them. The dc bench ran its transient twice, because ngspice in batch mode reruns a deck that holds ``.meas`` lines, so its post now averages the supply currents itself (385 s at tt against 845 s), and every bench solves with KLU. The whole sine at ss_cold read 49.8 dB with the settings and 71.8 dB with the default tolerances, and a run that wrote the loop's waveforms showed why: the bit latch flipped in single long steps as ph1 rose, with both of its inputs steady, and the two DACs used different bits. A third guard, on q - qb, leaves the tt sine at 82.8 dB (extracted) and ff_hot at 81.9 dB with no flip, but one flip remained at ss_cold (73.1 dB). With reltol = 1e-4 the ss_cold sine lost no period and read 82.6 dB (schematic, 155 minutes), so the circuit holds there and the ss_cold sine is recorded with that tolerance.
      - rows ``dac_levels`` and ``loop_transfers`` (loop, with the same settings, at every corner), row ``function_tt``
    * - 17
      - Charge lost in the first integrator: transfers 0.58 and 0.77 V off the difference equation at ss_cold, about a1 times the DAC's full 1.6 V.

@@ -42,7 +42,7 @@ Integrators
 
 **The rst pin left the first integrator running.** rst cleared the bit and the second integrator, and only int1_rst reached rst1. rst now reaches rst1 through the NOR ahead of the phi1 latch. The loop bench pulses rst for eight periods with int1_rst held low, after which y1 reads 0.54, 2.9 and 0.10 mV at tt, ss_cold and ff_hot. The second integrator keeps 54 to 57 mV at tt and ss_cold, because its OTA runs open-loop against the output short with its compensation still charged.
 
-**Sine at ss_cold far under the 76 dB of function_tt (open).** ``make sine-corners`` read 49.8 dB at ss_cold and 84.6 dB at ff_hot (schematic, 2026-12-26, with the charge tolerance of 1e-13 and the step guards). The in-band floor at ss_cold is flat at about -58 dB a bin, so an error enters the loop unshaped, and a residual of the fitted tone shows it in bursts (near period 1270 and in the last 256 periods of the record) over a floor about five times that of ff_hot. A 1235-period copy of the loop bench at ss_cold with the same settings followed the difference equations with no DAC level against the bit and no lost transfer (y1 within 1.0 mV, y2 within 3.2 mV), so the loop checks do not see the cause. A sine run at ss_cold with the default tolerances (Gear, KLU, bypass, no step guards; scratch copy of the sine deck, schematic) read 71.8 dB. The looser charge tolerance is therefore responsible for most of the loss, and the settings are not accurate for the long sine at ss_cold, although the loop bench finds no fault there. The 4 dB that remain are still under 76 dB and are not explained either.
+**Sine at ss_cold under the 76 dB of function_tt: the bit latch flipped in one time step.** ``make sine-corners`` read 49.8 dB at ss_cold and 84.6 dB at ff_hot (schematic, 2026-12-26, chgtol = 1e-13 with the strobe and latch guards), and a copy of the sine deck with the default tolerances read 71.8 dB at ss_cold. The cause was found with copies of the sine deck that also write the loop bench's waveforms, judged by the loop bench's post over all 4222 periods. With the default tolerances at ss_cold (schematic) seven periods had the bit change between strobes, six of them with the second DAC on the other level, so y2 left its difference equation by 0.40 V each time (b2 times the 1.6 V step), while y1 stayed within 1.2 mV. Each change came 242 to 246 ns after ph2 rose, as ph1 rose. The same deck at tt had none and read 85.7 dB. A 195-period copy at ss_cold reproduced the first one (period 189) with the comparator's nodes saved: in one 2.2 ns step just before ph1 rose, q and qb went from the rails to 0.63 and 0.88 V while setb and resetb stayed at 1.71 V, so nothing drove the latch, and it settled back after a 1 ns glitch on bs. The latch's nodes hold a few femtocoulombs, and the step control's tolerance grows with the current of the jump itself, so the charge tolerance alone does not reject such a step. In that copy the flip did not occur with a 1 pF guard on q - qb (default tolerances, or chgtol = 1e-13 with the other guards), with the maximum step cut to period/200, or with reltol = 1e-4, the last two at 1.8 and 3 times the points. In the ideal loop's difference equations (a scratch script) with the sine bench's input, one such flip in the record gives 73.0 to 83.0 dB depending on the period it falls in (median 78.2 dB over 80 periods), so one flip is enough to miss 76 dB. The decks now carry the q - qb guard as well (``Eguard_bit``). The whole sine with it read 82.8 dB at tt (extracted core) and 81.9 dB at ff_hot (schematic) with no period lost at either, and 73.1 dB at ss_cold (schematic), where one flip remained, in period 1593, again as ph1 rose. The loop bench with it loses nothing at tt, ss_cold or ff_hot. With the largest step cut from period/20 to period/100 besides the bench's settings and the bit guard, the ss_cold sine did worse (five flips, 70.9 dB, 0.79 million points). A run with reltol = 1e-4, the default charge tolerance and no guards (the same kind of copy, schematic, 2.25 million points and 155 minutes of one core), lost no period in the record (y1 within 1.1 mV and y2 within 3.2 mV of their equations) and read 82.6 dB at ss_cold. So the circuit holds 76 dB at ss_cold, and the shortfall was the simulator's. The benches keep their settings, under which the tt sine lost no period in its whole record, and the ss_cold sine is recorded with the tighter tolerance.
 
 Bias
 ----

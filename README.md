@@ -45,22 +45,22 @@ The results come from the sign-off run of CI (`make test`, which runs `signoff r
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| function_tt | SNDR at -6 dBFS, 4096 samples (dB) | ≥ 76 | 81.0 | – | – | sine | extracted |
-| function | bit density at 0.25 FS | 0.615 to 0.635 | 0.623 | 0.625 | 0.625 | dc | extracted |
+| function_tt | SNDR at -6 dBFS, 4096 samples (dB) | ≥ 76 | 82.8 | – | – | sine | extracted |
+| function | bit density at 0.25 FS | 0.615 to 0.635 | 0.625 | 0.625 | 0.625 | dc | extracted |
 | power | total power (mW) | ≤ 1.0 | 0.729 | (0.471) | (1.089) | – | – | dc | extracted |
 | offset | input offset, mean ± 3 sigma of 30 samples (mV) | ±12 | -4.71 to +4.50 | – | – | offset1 | extracted |
 | phase_margin_dm | first integrator, differential (deg) | ≥ 55 | 61.2 | 62.0 | 60.6 | stb1 | extracted |
 | phase_margin_cm | first integrator, common mode (deg) | ≥ 55 | 78.0 | 74.1 | 78.0 | stb1 | extracted |
 | gain_margin_dm | first integrator, differential (dB) | ≥ 10 | 17.4 | 16.5 | 16.3 | stb1 | extracted |
 | gain_margin_cm | first integrator, common mode (dB) | ≥ 10 | 26.8 | 27.6 | 28.9 | stb1 | extracted |
-| stb1_virtual_ground_cm | clocked virtual grounds against vcmi (mV) | ±10 | 0.32 | 0.40 | 0.25 | stb1 | extracted |
-| stb1_output_cm | clocked outputs against vcm (mV) | ±10 | -1.86 | -0.23 | -4.13 | stb1 | extracted |
+| stb1_virtual_ground_cm | clocked virtual grounds against vcmi (mV) | ±10 | 0.35 | 0.40 | 0.25 | stb1 | extracted |
+| stb1_output_cm | clocked outputs against vcm (mV) | ±10 | -1.83 | -0.23 | -4.13 | stb1 | extracted |
 | stb1_cmc_margin | cmc device's least of saturation and overdrive margin (mV) | ≥ 0 | 182 | 136 | 223 | stb1 | extracted |
-| stb1_frozen_convergence | frozen against clocked common modes (mV) | ≤ 2 | 0.24 | 0.81 | 0.30 | stb1 | extracted |
-| settling | 0.05% of the clocked step (ns) | ≤ 200 | 81.8 | 98.9 | 70.4 | settle1 | extracted |
+| stb1_frozen_convergence | frozen against clocked common modes (mV) | ≤ 2 | 0.27 | 0.81 | 0.30 | stb1 | extracted |
+| settling | 0.05% of the clocked step (ns) | ≤ 200 | 81.9 | 100.4 | 70.4 | settle1 | extracted |
 | settle1_step | step against a1 (u - v) (%) | ±1 | -0.10 | +0.07 | -0.30 | settle1 | extracted |
 | reset_y1 | first integrator at the end of reset (mV) | ≤ 10 | 0.31 | 0.33 | 0.31 | settle1 | extracted |
-| test_overshoot (stretch) | pad overshoot of the test step (%) | ≤ 12 | 8.44 | 2.97 | 11.2 | testmode | extracted |
+| test_overshoot (stretch) | pad overshoot of the test step (%) | ≤ 12 | 8.45 | 2.97 | 11.2 | testmode | extracted |
 | testmode_step | test step at the integrator (mV) | 90 to 110 | 99.97 | 100.15 | 99.78 | testmode | extracted |
 | testmode_input_common_mode | virtual grounds against vcmi in the step (mV) | ±10 | 0.64 | 1.73 | 0.64 | testmode | extracted |
 | control_retiming | retimed edges inside a phase they gate | 0 | 0 | 0 | 0 | testmode | extracted |
@@ -72,10 +72,10 @@ The results come from the sign-off run of CI (`make test`, which runs `signoff r
 | phase_margin_cm_2 | second integrator, common mode (deg) | ≥ 55 | 76.9 | 78.7 | 75.7 | stb2 | schematic OTA2, extracted CMFB |
 | gain_margin_dm_2 | second integrator, differential (dB) | ≥ 10 | 22.1 | 17.9 | 23.0 | stb2 | schematic OTA2, extracted CMFB |
 | gain_margin_cm_2 | second integrator, common mode (dB) | ≥ 10 | 24.7 | 22.5 | 27.0 | stb2 | schematic OTA2, extracted CMFB |
-| stb2_virtual_ground_cm | clocked virtual grounds against vcmi (mV) | ±10 | 0.70 | 0.83 | 2.49 | stb2 | schematic OTA2, extracted CMFB |
-| stb2_output_cm | clocked outputs against vcm (mV) | ±10 | -2.85 | +2.24 | -2.76 | stb2 | schematic OTA2, extracted CMFB |
+| stb2_virtual_ground_cm | clocked virtual grounds against vcmi (mV) | ±10 | 0.70 | 0.83 | 2.50 | stb2 | schematic OTA2, extracted CMFB |
+| stb2_output_cm | clocked outputs against vcm (mV) | ±10 | -2.85 | +2.24 | -2.75 | stb2 | schematic OTA2, extracted CMFB |
 | stb2_cmc_margin | cmc device's least margin (mV) | ≥ 0 | 361 | 268 | 434 | stb2 | schematic OTA2, extracted CMFB |
-| stb2_frozen_convergence | frozen against clocked common modes (mV) | ≤ 2 | 0.32 | 0.23 | 0.15 | stb2 | schematic OTA2, extracted CMFB |
+| stb2_frozen_convergence | frozen against clocked common modes (mV) | ≤ 2 | 0.32 | 0.23 | 0.16 | stb2 | schematic OTA2, extracted CMFB |
 | bias_startup | settle_us after a 2 us ramp / 200 us ramp | 0 to 20 | 0.65 / 0 | 1.00 / 0 | 0.29 / 0 | startup | schematic |
 | bias_running_current | ib1 of the steady copy (uA) | 5 to 20 | 9.87 | 6.92 | 13.7 | startup | schematic |
 | comparator_decision | strobe width less bit-latch set time, 1 mV input (ns) | ≥ 0 | 0.927 | 1.07 | 0.753 | comparator | schematic |
@@ -91,17 +91,26 @@ The first integrator's rows on the schematic, from `signoff sim signoff/modulato
 | common-mode phase margin (deg) | 80.2 | 78.0 | 77.4 | 74.1 | 80.0 | 78.0 | stb1 |
 | differential gain margin (dB) | 18.8 | 17.4 | 18.5 | 16.5 | 17.3 | 16.3 | stb1 |
 | common-mode gain margin (dB) | 26.5 | 26.8 | 27.3 | 27.6 | 29.2 | 28.9 | stb1 |
-| settling to 0.05% (ns) | 74.9 | 81.8 | 78.8 | 98.9 | 73.2 | 70.4 | settle1 |
+| settling to 0.05% (ns) | 74.9 | 81.9 | 78.8 | 100.4 | 73.2 | 70.4 | settle1 |
 | step against a1 (u - v) (%) | -0.04 | -0.10 | +0.14 | +0.07 | -0.23 | -0.30 | settle1 |
 | first integrator at the end of reset (mV) | 0.00002 | 0.31 | 0.00005 | 0.33 | 0.00003 | 0.31 | settle1 |
-| pad overshoot of the test step (%) | 7.60 | 8.44 | 2.78 | 2.97 | 10.25 | 11.2 | testmode |
+| pad overshoot of the test step (%) | 7.60 | 8.45 | 2.78 | 2.97 | 10.25 | 11.2 | testmode |
 | test step at the integrator (mV) | 99.96 | 99.97 | 100.14 | 100.15 | 99.76 | 99.78 | testmode |
 
 The comparator bench at the five crossings of `sweeps/crossings.toml` leaves at least 0.15 ns, at ss_cold_rclow, where low passives shorten the strobe to 1.00 ns while the latch still needs 0.85 ns. Every block's shortest bench at the crossings is tabled in the corners document (Corners and crossings), with the corner offset runs.
 
 ### Corner sines
 
-`make sine-corners` runs the sine bench once at ss_cold and once at ff_hot on the schematic, outside CI, with the bench's settings (Gear, KLU, bypass, chgtol = 1e-13 and the step guards). Its run on 2026-12-26 read 84.6 dB at ff_hot and 49.8 dB at ss_cold, against the 76 dB of function_tt. A scratch copy of the sine deck with the default tolerances (no step guards) read 71.8 dB at ss_cold. So the bench's looser charge tolerance costs most of the ss_cold figure, although the loop bench finds no fault there, and the rest of the shortfall is not explained yet (Design failures, Integrators). It stands on `signoff/pending` as `sine_ss_cold`.
+`make sine-corners` runs the sine bench once at ss_cold and once at ff_hot on the schematic, outside CI, with the bench's settings (Gear, KLU, bypass, chgtol = 1e-13 and the three step guards). The figures below come from copies of the sine deck that also write the loop bench's waveforms, judged by the loop bench's post over all 4222 periods (2026-12-26).
+
+| Corner | Source | Settings | SNDR (dB) | periods with the bit changed between strobes | decisions against y2 |
+|---|---|---|---|---|---|
+| tt | extracted core | the bench's | 82.8 | 0 | 3 |
+| ss_cold | schematic | reltol = 1e-4, default charge tolerance, no guards | 82.6 | 0 | 2 |
+| ff_hot | schematic | the bench's | 81.9 | 0 | 17 |
+| ss_cold | schematic | the bench's | 73.1 | 1 | 6 |
+
+With the bench's settings the ss_cold sine loses one period to a flip of the comparator's bit latch between strobes (period 1593, as ph1 rose), after which the two DACs used different bits. A copy that saved the comparator's nodes around an earlier flip of the same kind showed it to be numerical: q and qb left the rails in one 2.2 ns step while both latch inputs stayed at the supply. With reltol = 1e-4 the same corner loses nothing and reads 82.6 dB, but the run takes 155 minutes of one core, so `make sine-corners` keeps the bench's settings and its ss_cold figure is not to be trusted (Design failures, Integrators).
 
 The behavioural-model rows (sndr, model_agreement, and the dynamic_range stretch row) and the controller's rows wait for those parts; `signoff/pending` lists them.
 
@@ -139,15 +148,15 @@ The figures come from `signoff run signoff/ota1.toml`. The schematic reads 76.4,
 | differential gain margin (dB) | 18.8 | 17.4 | stb1 |
 | common-mode gain margin (dB) | 26.5 | 26.8 | stb1 |
 | differential crossover (MHz) | 15.3 | 14.6 | stb1 |
-| clocked output common mode against vcm (mV) | -4.03 | -1.86 | stb1 |
-| settling to 0.05% (ns) | 75.0 | 81.8 | settle1 |
-| pad overshoot of the test step (%) | 7.60 | 8.44 | testmode |
+| clocked output common mode against vcm (mV) | -4.03 | -1.83 | stb1 |
+| settling to 0.05% (ns) | 75.0 | 81.9 | settle1 |
+| pad overshoot of the test step (%) | 7.60 | 8.45 | testmode |
 
 The extracted OTA1 carries 2.1 pF of wiring capacitance, most of it on the supplies. Of the signal nodes, gnp and gnn carry about 130 fF each, 85 fF of it between the plates of their Miller capacitor beside its 2 pF, and the top-source drains topp and topn about 110 fF each.
 
 ### Cost of a period
 
-A whole-circuit period at tt costs about 240 time points on the netlist that CI runs (about 390 MOSFETs) with Gear integration, KLU, device bypass and the default tolerances, and 27% of those points are rejected. The dc, sine and loop decks now run ten times the default charge tolerance, with two step guards that keep the comparator's strobe and regeneration in short steps. That takes about 165 points a period and 0.7 to 0.8 of the time at every corner, and the loop bench stays as exact as it was. The figures below are schematic runs of the circuit before the first OTA's redesign, made with `signoff sim` on a copy of the configuration without the layout keys, on a machine with about eight runs on eight cores.
+A whole-circuit period at tt costs about 240 time points on the netlist that CI runs (about 390 MOSFETs) with Gear integration, KLU, device bypass and the default tolerances, and 27% of those points are rejected. The dc, sine and loop decks now run ten times the default charge tolerance, with step guards that keep the comparator's strobe and regeneration in short steps (a third guard, on the bit latch, came later; see Corner sines). That takes about 165 points a period and 0.7 to 0.8 of the time at every corner, and the loop bench stays as exact as it was. The figures below are schematic runs of the circuit before the first OTA's redesign, made with `signoff sim` on a copy of the configuration without the layout keys, on a machine with about eight runs on eight cores.
 
 | Run | Default tolerances | chgtol = 1e-13 and guards |
 |---|---|---|
@@ -159,13 +168,15 @@ A whole-circuit period at tt costs about 240 time points on the netlist that CI 
 | dc, 521 periods, tt (s) | 896 | 553 |
 | dc density, and power (mW), tt | 0.625, 0.678 | 0.625, 0.678 |
 
+The dc times above are of two transients each: ngspice in batch mode ran the dc deck a second time because it held `.meas` lines. Copies of the deck at tt on the extracted core took 845 s with the `.meas` lines and 464 s without them. The deck now writes the supply currents and its post averages them; its run at tt took 385 s and gave the same density and power as the CI run before it.
+
 The SNDR figures differ by 2.7 dB, about the scatter of one 4096-sample record of this tone (design review, case 4), so the loop bench judges the settings instead. With the guards its state errors are no larger than before at every corner, with no lost transfer, no DAC mismatch and no decision against y2 beyond 1.1 mV.
 
 Halving the cost needs looser settings still, and those lose comparator decisions at tt or let the bit latch flip between strobes at ss_cold (Design failures, Simulator settings). The 30 fF on the clock generator's latches costs nothing measurable (190 s for the tt loop without them). The sine bench's time-out is 95 minutes. On the extracted core its run at tt took about 62 minutes in a loaded CI run, and a loaded machine runs ngspice up to 40% slower, so the time-out leaves that room and still ends inside CI's 120 minutes.
 
 ### Cost of CI
 
-The last clean-clone CI run of these circuits and benches (2026-12-26) took 57 minutes on 8 cores and 156 core-minutes (user time of `.ci/run`), with one other simulation on the machine for most of it. An earlier run of the same benches beside four other simulations took 67 minutes and 185 core-minutes. The sine bench at tt takes about an hour of one core on the extracted core and is the critical path, and the dc bench took 15.0, 17.4 and 15.4 minutes at tt, ss_cold and ff_hot (ngspice's own elapsed times, last run). The other benches were not timed one by one. The total is over the 150 core-minutes that CI may use, and that stands on `signoff/pending` as `ci_cost`.
+The last clean-clone CI run of these circuits and benches (2026-12-26, `.ci/run` with an empty HOME) took 63.5 minutes on 8 cores and 138 core-minutes (user time of `.ci/run`), with two other simulations on the machine for most of it, under the 150 core-minutes that CI may use. The sine bench at tt ran for about an hour of one core on the extracted core and is the critical path. The dc bench, which now runs its transient once, took 10.2, 12.2 and 9.8 minutes at tt, ss_cold and ff_hot against 15.0, 17.4 and 15.4 in the run before, and every bench now solves with KLU (the offset bench's sample 5 took 26 s of one core against 34 s, with the same figures). The run before these changes took 57 minutes and 156 core-minutes with one other simulation beside it. The other benches were not timed one by one.
 
 ## Using it
 

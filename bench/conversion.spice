@@ -18,6 +18,8 @@ Eguard_latch guard_latch 0 xdut.xcomp.outp xdut.xcomp.outn 1
 Cguard_latch guard_latch 0 1p
 * The bit latch's own nodes hold a few femtocoulombs, so a step across a clock edge can
 * carry q and qb to mid-rail with nothing driving them, and the latch then settles either
-* way (a numerical flip at ph1 rising, found in the sine at ss_cold).
+* way (a numerical flip at ph1 rising, found in the sine at ss_cold). With this guard whole
+* sines lost no period at tt and ff_hot, but one remained at ss_cold, which only reltol = 1e-4
+* removed (at three times the points).
 Eguard_bit guard_bit 0 xdut.q xdut.qb 1
 Cguard_bit guard_bit 0 1p

@@ -176,7 +176,7 @@ Halving the cost needs looser settings still, and those lose comparator decision
 
 ### Cost of CI
 
-The last clean-clone CI run of these circuits and benches (2026-12-26, `.ci/run` with an empty HOME) took 63.5 minutes on 8 cores and 138 core-minutes (user time of `.ci/run`), with two other simulations on the machine for most of it, under the 150 core-minutes that CI may use. The sine bench at tt ran for about an hour of one core on the extracted core and is the critical path. The dc bench, which now runs its transient once, took 10.2, 12.2 and 9.8 minutes at tt, ss_cold and ff_hot against 15.0, 17.4 and 15.4 in the run before, and every bench now solves with KLU (the offset bench's sample 5 took 26 s of one core against 34 s, with the same figures). The run before these changes took 57 minutes and 156 core-minutes with one other simulation beside it. The other benches were not timed one by one.
+A clean-clone CI run of these circuits and benches (2026-12-26, `.ci/run` with an empty HOME) took 63.5 minutes on 8 cores and 138 core-minutes (user time of `.ci/run`), with two other simulations on the machine for most of it, under the 150 core-minutes that CI may use. The next one, of the same circuits and benches with only the documents changed, took 59.9 minutes and 128.6 core-minutes with nothing else on the machine, and printed the same figures. The sine bench at tt ran for about an hour of one core on the extracted core and is the critical path. The dc bench, which now runs its transient once, took 10.2, 12.2 and 9.8 minutes at tt, ss_cold and ff_hot against 15.0, 17.4 and 15.4 in the run before, and every bench now solves with KLU (the offset bench's sample 5 took 26 s of one core against 34 s, with the same figures). The run before these changes took 57 minutes and 156 core-minutes with one other simulation beside it. The other benches were not timed one by one.
 
 ## Using it
 

@@ -4,7 +4,7 @@ CONFIG := signoff/modulator.toml
 LAYOUT_CONFIG := signoff/ota1.toml
 VENV := build/venv
 
-.PHONY: all build decks sizing layout pictures setup test pytest signoff pending main sine-corners offset-corners crossings clean
+.PHONY: all build decks sizing layout pictures setup test pytest signoff pending main controller sine-corners offset-corners crossings spectrum-16k clean
 
 all: build
 
@@ -56,6 +56,11 @@ main: build
 	signoff sim $(CONFIG) dc --corner tt
 	signoff sim $(CONFIG) sine --corner tt
 
+# test-mode controller through the stock flow, then its testbench on the RTL and the routed netlist
+controller:
+	$(PYTHON) flow/run.py
+	$(PYTHON) tb/run.py --netlist build/flow/controller.v
+
 # runs kept out of CI and recorded in the README and the corners document
 sine-corners: build
 	signoff sim $(CONFIG) sine --corner ss_cold --schematic --out build/sine_ss_cold > build/sine_ss_cold.log 2>&1 & \
@@ -66,6 +71,11 @@ offset-corners: build
 	signoff sim $(CONFIG) offset1 --corner ss_cold --samples 30 --schematic --out build/offset_ss_cold > build/offset_ss_cold.log 2>&1 & \
 	signoff sim $(CONFIG) offset1 --corner ff_hot --samples 30 --schematic --out build/offset_ff_hot > build/offset_ff_hot.log 2>&1 & \
 	wait; tail -n 3 build/offset_ss_cold.log build/offset_ff_hot.log
+
+# 16384-sample transistor spectrum at tt, schematic, about three hours of one core
+spectrum-16k: build
+	signoff sim sweeps/spectrum16k.toml sine16k --corner tt --out build/spectrum16k > build/spectrum16k.log 2>&1; \
+	status=$$?; tail -n 3 build/spectrum16k.log; exit $$status
 
 CROSSINGS := ss_hot_lowv ff_cold_highv ff_hot_lowv ff_hot_rchigh ss_cold_rclow
 crossings: build

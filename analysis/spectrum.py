@@ -11,7 +11,7 @@ def hann(length):
 
 
 def sndr_db(samples, signal_bin, oversampling, guard=2):
-    """In-band SNDR: the tone's bins against every other bin from DC guard up to the band edge."""
+    """In-band SNDR: the tone's bins against the noise of the whole band, bins 1 to the band edge."""
     samples = np.asarray(samples, dtype=float)
     length = len(samples)
     band = length // (2 * oversampling)
@@ -24,8 +24,14 @@ def sndr_db(samples, signal_bin, oversampling, guard=2):
 
     power = np.abs(np.fft.rfft((samples - samples.mean()) * hann(length))) ** 2
     tone = np.arange(signal_bin - guard, signal_bin + guard + 1)
-    noise = np.setdiff1d(np.arange(guard, band + 1), tone)
-    signal, rest = power[tone].sum(), power[noise].sum()
+    measured = np.setdiff1d(np.arange(guard, band + 1), tone)
+
+    # The band is bins 1 to band, which hold exactly 1/OSR of white noise's power (bin 0 would be one too many).
+    # Bins under the tone and below the guard take their neighbours' level, because a bin-count scaling
+    # would overstate shaped noise, which falls steeply towards DC.
+    hidden = np.setdiff1d(np.arange(1, band + 1), measured)
+    signal = power[tone].sum()
+    rest = power[measured].sum() + np.interp(hidden, measured, power[measured]).sum()
     if rest <= 0 or signal <= 0:
         raise MeasurementError("the spectrum has no noise or no tone in band")
     return 10 * np.log10(signal / rest)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and its locked limits. A second reading added cases 12 to 15. Cases 16 to 25 came from a review of the first whole circuit, read from its netlists, benches and waveforms. Each row gives the failing case, its severity, the fix now in the design (or why there is none yet) and the test or run that covers it. "Not built yet" means the part is on ``signoff/pending`` and the rule is written into that part's description there.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and its locked limits. A second reading added cases 12 to 15. Cases 16 to 25 came from a review of the first whole circuit, read from its netlists, benches and waveforms. Case 26 came from checking the spectrum measurement against white noise of known level. Each row gives the failing case, its severity, the fix now in the design (or why there is none yet) and the test or run that covers it. "Not built yet" means the part is on ``signoff/pending`` and the rule is written into that part's description there.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - minor
      - They take the kit from PDK_ROOT and stop with a message when it is not set.
      - running ``make sizing`` without PDK_ROOT
+   * - 26
+     - The SNDR measurement took the in-band bins outside the tone's five and the two at DC as the whole band's noise. At 4096 samples that is 10 of the 16 bins, so a tone in white noise with a true in-band SNR of 72.0 dB read a median of 74.3 dB over 200 seeded draws (64.8 dB for 62.5 dB). Shaped quantization noise puts under 2% of its in-band power in those bins, so the ideal loop hardly noticed, but the white noise terms of a behavioural model were understated by about 2 dB.
+     - serious
+     - The band is taken as bins 1 to 16 at 4096 samples (bins 1 to 256 at 65536), and the bins under the tone and below the guard take the level of their neighbours by interpolation. A bin-count scaling was not used because it would overstate shaped noise, which falls steeply towards DC. The same 200 draws now read 72.1 and 62.6 dB. The ideal loop at -6 dBFS moved from 83.43 to 83.36 dB in bin 5 of 4096 (median of 16 start phases) and stayed at 85.02 dB in bin 37 of 65536.
+     - ``tests/test_spectrum.py`` (the median of 1000 draws at 4096 samples within 0.6 dB of the true SNR, and of 500 draws at 65536 within 0.1 dB)

@@ -15,14 +15,26 @@ def tone_in_noise(amplitude, sigma, signal_bin=41, seed=7):
     return amplitude * np.sin(2 * np.pi * signal_bin * n / LENGTH + 0.3) + generator.normal(0, sigma, LENGTH)
 
 
-def expected_db(amplitude, sigma, guard=2):
-    band = LENGTH // (2 * OSR)
-    noise_bins = band + 1 - guard - (2 * guard + 1)
-    return 10 * np.log10((amplitude ** 2 / 2) / (sigma ** 2 * noise_bins / (LENGTH / 2)))
+def readings_at_true_snr(length, signal_bin, true_db, draws, seed=2024):
+    # white noise whose in-band share, sigma^2 / OSR, sits true_db below the tone's A^2 / 2
+    amplitude = 0.5
+    sigma = np.sqrt(OSR * amplitude ** 2 / 2 / 10 ** (true_db / 10))
+    generator = np.random.default_rng(seed)
+    n = np.arange(length)
+    readings = []
+    for _ in range(draws):
+        tone = amplitude * np.sin(2 * np.pi * signal_bin * n / length + generator.uniform(0, 2 * np.pi))
+        readings.append(spectrum.sndr_db(tone + generator.normal(0, sigma, length), signal_bin, OSR))
+    return np.array(readings)
 
 
-def test_sine_in_known_noise():
-    assert spectrum.sndr_db(tone_in_noise(0.5, 1e-3), 41, OSR) == pytest.approx(expected_db(0.5, 1e-3), abs=0.5)
+# The median of n readings scatters by about 1.25 sd / sqrt(n), 0.08 dB here at 4096 and 0.03 dB at 65536.
+# At 4096 the median also sits 0.2 to 0.3 dB high, because the noise of a few bins has a skewed sum.
+@pytest.mark.parametrize("length, signal_bin, draws, tolerance", [(4096, 5, 1000, 0.6), (65536, 37, 500, 0.1)])
+@pytest.mark.parametrize("true_db", [72.0, 62.5])
+def test_median_reads_the_true_snr(length, signal_bin, draws, tolerance, true_db):
+    readings = readings_at_true_snr(length, signal_bin, true_db, draws)
+    assert np.median(readings) == pytest.approx(true_db, abs=tolerance)
 
 
 def test_double_amplitude_reads_six_db_more():

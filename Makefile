@@ -4,11 +4,20 @@ CONFIG := signoff/modulator.toml
 LAYOUT_CONFIG := signoff/ota1.toml
 VENV := build/venv
 
-.PHONY: all build decks sizing layout pictures setup test pytest signoff pending main controller sine-corners offset-corners crossings spectrum-16k clean
+.PHONY: all build decks cosim datasheet sizing layout pictures setup test pytest signoff pending main controller sine-corners offset-corners crossings spectrum-16k clean
 
 all: build
 
-build: decks layout
+build: decks layout cosim
+
+# the controller's RTL as a Verilator library for d_cosim in the whole-circuit benches
+cosim: build/cosim/controller_cosim.so
+
+build/cosim/controller_cosim.so: rtl/controller_cosim.v rtl/controller.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../rtl/controller_cosim.v ../../rtl/controller.sv > vlnggen.log 2>&1 \
+		|| { tail -n 20 vlnggen.log; exit 1; }
+	test -f $@ || { tail -n 20 build/cosim/vlnggen.log; exit 1; }
 
 # stability decks, typed out by their generator; signoff compares them with bench/
 decks: build/decks/stb1.sp build/decks/stb2.sp
@@ -60,6 +69,16 @@ main: build
 controller:
 	$(PYTHON) flow/run.py
 	$(PYTHON) tb/run.py --netlist build/flow/controller.v
+
+# datasheet tables and plots from the last sign-off run and the 16384-sample spectrum;
+# matplotlib serves the plots only, so it is installed here and not by setup
+RUN := build/signoff/modulator/spec
+DATE ?= $(shell date +%F)
+datasheet:
+	$(VENV)/bin/pip install --quiet matplotlib
+	$(VENV)/bin/python doc/datasheet.py --values $(RUN)/values.csv --label "sign-off run of $(DATE)" --date $(DATE) \
+		--parameters $(RUN)/model/tt/parameters.json --stb1 $(RUN)/stb1/tt --testmode $(RUN)/testmode/tt \
+		--bits build/spectrum16k/spec/sine16k/tt/bits.txt --bits-label "sine16k at tt, schematic"
 
 # runs kept out of CI and recorded in the README and the corners document
 sine-corners: build

@@ -301,12 +301,24 @@ def testmode(folder, deck_path):
     def wave(name):
         return wrdata.column(waves, f"v({name})")
 
+    # the controller must start each frame where the deck expects it
+    starts = rising_crossings(time, wave("xdut.int1_rst"), supply / 2)
+    starts = starts[starts > ramp]
+    restart, = deck.need(values, "nrestart")
+    for when in (nframe * period + period / 10, restart * period + period / 10):
+        if not len(starts) or np.min(np.abs(starts - when)) > 5e-9:
+            raise MeasurementError(f"no frame starts at {1e6 * when:.3f} us: int1_rst rises at "
+                                   f"{', '.join(f'{1e6 * t:.3f}' for t in starts)} us")
+
+    # The peak is sought up to the middle of period 9, because each later ph2 of the hold kicks y1
+    # by some tens of millivolts and the recovery from a kick can overshoot more than the step.
     start = (nframe + 8.6) * period
+    peak_end = (nframe + 9.5) * period
     end = (nframe + 9 + nhold) * period
     pad = wave("tp") - wave("tn")
     integrator = wave("xdut.y1p") - wave("xdut.y1n")
-    show("overshoot_pct", transient.overshoot_pct(time, pad, start, end))
-    show("overshoot_integrator_pct", transient.overshoot_pct(time, integrator, start, end))
+    show("overshoot_pct", transient.overshoot_pct(time, pad, start, end, peak_end))
+    show("overshoot_integrator_pct", transient.overshoot_pct(time, integrator, start, end, peak_end))
     show("step_mv", 1e3 * (np.interp(end, time, integrator) - np.interp(start, time, integrator)))
 
     # input common mode at the end of the step's ph2 against vcmi

@@ -34,13 +34,21 @@ def settle_time(time, values, start, end, tolerance):
     return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
 
 
-def overshoot_pct(time, values, start, end):
-    """Overshoot of a step that starts at start and has settled by end, in percent of the step."""
+def overshoot_pct(time, values, start, end, peak_end=None):
+    """Overshoot of a step that starts at start and has settled by end, in percent of the step.
+
+    With peak_end the peak is sought only up to it, so that later disturbances of the held value
+    do not count as the step's overshoot.
+    """
     time, values = _window(time, values, start, end)
     initial, final = values[0], values[-1]
     step = final - initial
     if step == 0:
         raise MeasurementError("the waveform makes no step")
+    if peak_end is not None:
+        if not start < peak_end <= end:
+            raise MeasurementError("the peak's window does not lie inside the step's")
+        values = values[time <= peak_end]
     beyond = np.max((values - final) * np.sign(step))
     return float(max(0.0, beyond) / abs(step) * 100)
 

@@ -31,12 +31,14 @@ Vrst rstraw 0 pwl(0 {vdd} {nreset*period+period/10+2n} {vdd} {nreset*period+peri
 + {nagain*period+period/10+2n} 0 {nagain*period+period/10+3n} {vdd}
 + {(nagain+nrepeat)*period+period/10+2n} {vdd} {(nagain+nrepeat)*period+period/10+3n} 0)
 Xrstbuf rstraw 0 0 vddb vddb rst sky130_fd_sc_hd__buf_2
-Xint1rstbuf int1rstraw 0 0 vddb vddb int1_rst sky130_fd_sc_hd__buf_2
+* test-mode pins from the tester, which the deck drives on tm0raw and tm1raw
+Xtm0buf tm0raw 0 0 vddb vddb tm0 sky130_fd_sc_hd__buf_2
+Xtm1buf tm1raw 0 0 vddb vddb tm1 sky130_fd_sc_hd__buf_2
 
 * bitstream into the decimator, whose input is about a kit inverter's gate
 Xbsload bs 0 0 vddb vddb bsload sky130_fd_sc_hd__inv_1
 
-Xdut vdd 0 inp inn vrefp vrefn vcm clk rst int1_rst int1_hold dac1_mid buf_en bs tp tn modulator
+Xdut vdd 0 inp inn vrefp vrefn vcm clk rst tm0 tm1 bs tp tn modulator
 
 * pad loads
 Ctp tp 0 10p

@@ -12,16 +12,16 @@ Vsp sp 0 sin({vcm} {amplitude/2} {tonebin/(nrecord*period)} {nreset*period})
 Vsn sn 0 sin({vcm} {-amplitude/2} {tonebin/(nrecord*period)} {nreset*period})
 
 * int1_rst stays low, so only the rst pin can clear the first integrator
-Vint1rst int1rstraw 0 0
-Vhold int1_hold 0 0
-Vmid dac1_mid 0 0
-Vbufen buf_en 0 0
+Vtm0 tm0raw 0 0
+Vtm1 tm1raw 0 0
 
 .include conversion.spice
 
 .tran {period} {(nagain+nrepeat+nsecond)*period} 0 {period/20}
 
 .control
+* the controller's d_cosim would make ngspice cut trtol from 7 to 1 for the whole circuit
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(bs) v(inp) v(inn) v(xdut.ph1) v(xdut.ph2) v(xdut.ph1d) v(xdut.ph2d) v(xdut.rst1) v(xdut.rst2)

@@ -9,16 +9,16 @@
 * tone starts at phase 0 when the record's first settling period begins
 Vsp sp 0 sin({vcm} {amplitude/2} {tonebin/(nrecord*period)} {nreset*period})
 Vsn sn 0 sin({vcm} {-amplitude/2} {tonebin/(nrecord*period)} {nreset*period})
-Vint1rst int1rstraw rstraw 0
-Vhold int1_hold 0 0
-Vmid dac1_mid 0 0
-Vbufen buf_en 0 0
+Vtm0 tm0raw 0 0
+Vtm1 tm1raw 0 0
 
 .include conversion.spice
 
 .tran {period} {(nreset+nsettle+nrecord+1)*period} 0 {period/20}
 
 .control
+* the controller's d_cosim would make ngspice cut trtol from 7 to 1 for the whole circuit
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(bs)

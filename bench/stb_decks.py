@@ -23,10 +23,8 @@ TEMPLATE = '''* stb{n}: {which} integrator's loop gain by Middlebrook double inj
 * its last sample falls at the end of the {phase} of its last period
 Vsp sp 0 {{vcm}}
 Vsn sn 0 {{vcm}}
-Vint1rst int1rstraw rstraw 0
-Vhold int1_hold 0 0
-Vmid dac1_mid 0 0
-Vbufen buf_en 0 0
+Vtm0 tm0raw 0 0
+Vtm1 tm1raw 0 0
 
 .tran {{period}} {{(nreset+nclocked+sample)*period}} {{sample*period}} {{period/20}}
 
@@ -36,6 +34,8 @@ Ecmcd cmcd 0 xdut.xint{n}.xota.vbpc 0 1
 Xcmc cmcd cmcg 0 0 sky130_fd_pr__nfet_01v8 {cmc_device}
 
 .control
+* the controller's d_cosim would make ngspice cut trtol from 7 to 1 for the whole circuit
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(y{n}p) v(y{n}n) v(xdut.vcmi) v(vcmif) v(fvcm) v(fcmref1) v(fcmref2)

@@ -1,11 +1,14 @@
-* cellsense modulator, normal and test-mode paths; test controls are pins until the controller is in
+* cellsense modulator, normal and test-mode paths
 .include tgate.spice
 .include integrator1.spice
 .include integrator2.spice
+.include controller.spice
 
-.subckt modulator vdd vss inp inn vrefp vrefn vcm clk rst int1_rst int1_hold dac1_mid buf_en bs tp tn
+.subckt modulator vdd vss inp inn vrefp vrefn vcm clk rst tm0 tm1 bs tp tn
 
 Xbias vdd vss ib1 ib2 ibuf vcmi bias
+
+Xctl vdd vss clk rst tm0 tm1 int1_rst int1_hold dac1_mid buf_en controller
 
 Xclk vdd vss clk rst int1_rst int1_hold dac1_mid buf_en q qb
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe rst1 rst1b rst2 rst2b hold holdb

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and its locked limits. A second reading added cases 12 to 15. Cases 16 to 25 came from a review of the first whole circuit, read from its netlists, benches and waveforms. Case 26 came from checking the spectrum measurement against white noise of known level. Each row gives the failing case, its severity, the fix now in the design (or why there is none yet) and the test or run that covers it. "Not built yet" means the part is on ``signoff/pending`` and the rule is written into that part's description there.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and its locked limits. A second reading added cases 12 to 15. Cases 16 to 25 came from a review of the first whole circuit, read from its netlists, benches and waveforms. Case 26 came from checking the spectrum measurement against white noise of known level, and case 27 from the first whole-circuit runs with the controller's logic in them. Each row gives the failing case, its severity, the fix now in the design (or why there is none yet) and the test or run that covers it. "Not built yet" means the part is on ``signoff/pending`` and the rule is written into that part's description there.
 
 .. list-table::
    :header-rows: 1
@@ -45,12 +45,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - 7
      - A 00 to 11 change on the test pins with a nanosecond of skew decodes as 01 for one period and resets the first integrator.
      - minor
-     - Not built yet: the controller acts on a new code only when two synchronized samples agree, with the skewed change as a bench case.
-     - pending (controller)
+     - The controller acts on a new code only when two synchronized samples agree. Its testbench changes 00 to 11 with the pins skewed across a clock edge, and a patch that drops the agreement is a planted fault.
+     - row ``logic_bench`` (rtl, on the RTL and the routed netlist), ``tests/faults/controller_no_agreement.patch``
    * - 8
      - The quantization figure was the best tone, and the loop overloads above about -4 dBFS.
      - minor
-     - The noise budget uses the worst tone (-83 dBc). Not built yet: the model reports the lowest SNDR of four tones.
+     - The noise budget uses the worst tone (-83 dBc). The model reports the lowest SNDR of four tones across the band and clips each state at its OTA's measured swing.
      - pending (model)
    * - 9
      - The floor near -89 dBFS leaves the dynamic-range stretch about 1 dB short.
@@ -75,7 +75,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - 13
      - int1_hold gates ph1 switches, so its latch is transparent in ph2 and closes on the same clk edge that changes the controller's flip-flops. If it misses, period 9 samples Vt again.
      - serious
-     - hold passes a latch transparent in ph1 and then one transparent in ph2, so it is never caught by a closing latch and acts one period after it is set. The controller (not built yet) issues it one period early, as the testmode bench does now.
+     - hold passes a latch transparent in ph1 and then one transparent in ph2, so it is never caught by a closing latch and acts one period after it is set. The controller issues it one period early, and the testmode bench now takes the frame from the tm pins.
      - testmode (row ``testmode_step``, row ``control_retiming``)
    * - 14
      - When ph2d closes, the step on Cs1 feeds through Ci1 and the output first jumps the wrong way, so the two-pole overshoot map reads the margin low.
@@ -142,3 +142,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - serious
      - The band is taken as bins 1 to 16 at 4096 samples (bins 1 to 256 at 65536), and the bins under the tone and below the guard take the level of their neighbours by interpolation. A bin-count scaling was not used because it would overstate shaped noise, which falls steeply towards DC. The same 200 draws now read 72.1 and 62.6 dB. The ideal loop at -6 dBFS moved from 83.43 to 83.36 dB in bin 5 of 4096 (median of 16 start phases) and stayed at 85.02 dB in bin 37 of 65536.
      - ``tests/test_spectrum.py`` (the median of 1000 draws at 4096 samples within 0.6 dB of the true SNR, and of 500 draws at 65536 within 0.1 dB)
+   * - 27
+     - The controller in kit cells would add 500 to 700 MOSFETs clocked every period to each whole-circuit bench, which alone would push the sine past its time-out.
+     - serious
+     - The RTL runs in Icarus through ngspice's d_cosim inside the modulator's netlist, with a kit buffer on each of its four outputs, so its logic costs events and no transistor steps. The routed netlist is simulated in Icarus by the rtl bench instead.
+     - testmode (frame from the tm pins, with a reset and a code change in the middle of a frame), and the cost of CI in the README

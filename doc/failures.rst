@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the blocks and benches were designed, with its cause and the fix. Figures name the bench and corner that showed them. All are schematic simulations.
+Each entry is a failure met while the blocks and benches were designed, with its cause and the fix. Figures name the bench and corner that showed them. All are schematic simulations unless an entry says otherwise.
 
 Amplifiers
 ----------
@@ -104,6 +104,24 @@ Benches
 **The dc bench ran its transient twice.** The dc bench took 15 to 17 minutes a corner in CI, 1.8 s a period against the sine's 0.8. Its log held two transient solutions: ngspice in batch mode runs a deck's analysis once more after the control section when the deck holds ``.meas`` lines, and the dc deck measured the supplies' average currents that way. Copies of the deck at tt on the extracted core, run side by side, took 845 s as it was and 464 s without its ``.meas`` lines, while a copy of the sine deck cut to the same 521 periods took 440 s. The deck now writes the four supply currents on the run's own points and the post averages them over the same window. The run at tt took 385 s and read the same density (0.623047) and power (0.729211 mW) as the last CI run (extracted core).
 
 **Noise referred through the wrong gain.** Referred to the reference input of the frozen network, OTA noise was scaled by the continuous-time noise gain, about 3.2. In the switched-capacitor integrator a slow OTA input error enters with a gain of 1, like an offset, so the bench refers the output noise to the OTA's own input through the measured feedback factor.
+
+Behavioural model
+-----------------
+
+**Comparator trip points lost to the time step.** The first characterisation deck ran the comparator on a staircase with the whole-circuit settings (Gear, KLU, default tolerances) and decided inputs between -10 and +10 mV at random at tt (1 mV steps). With the comparator bench's reltol = 1e-4 and trtol = 1 it trips between -0.1 and +0.1 mV on the way up and down, so the deck now uses those settings, on a staircase of six levels 0.2 mV apart to keep it short (about a minute at tt).
+
+**Noise analysis after the AC sweeps.** In the frozen integrator deck a noise analysis placed after the loop-gain sweeps stopped with "too many iterations without convergence" at tt, although the operating point of the sweeps had converged. Run first, right after the deck loads, it converges at every corner.
+
+**Slew rate read from the break's kick.** A 1 V step in the series source at OTA1's output first kicks the output by 0.7 V through the Miller capacitors, which then returns within 2 ns. Timed between its first crossings of 20% and 60% the step read 744 V/us. The slope is now taken between the last crossings of 30% and 70%, where the output slews, and reads 28.5 V/us at tt on the extracted OTA1 (the linear response at the 14.6 MHz crossover would need 64 V/us for that step).
+
+**DC sweep with gmin stepping at every point.** The servoed DC sweep of OTA1 with the bias block took five minutes at 5 mV steps, because ngspice fell back to gmin stepping at each of its 521 points. The model needs the gain only against the output level, so the sweep takes fifteen points over ±1.4 V and reads the secant gain of each segment (77.0 dB at the middle, 73.8 dB at 1.3 V at tt).
+
+**Whole-circuit run cut at ten minutes.** The agreement bench's first runs stopped at the ten minutes that each block simulation is allowed, before the 521 periods of the whole circuit were done. The whole-circuit deck has 45 minutes of its own.
+
+Test-mode controller
+--------------------
+
+**Two clock edges for one.** The first testmode run with the controller in d_cosim started the frame a period early and held int1_rst for seven periods instead of eight (tt, extracted core). Its input bridge had thresholds at 0.45 and 0.55 of the supply, and between them it passes an unknown. Verilog takes 0 to x and then x to 1 as two rising edges, so whenever the solver put a time point inside that 0.2 ns band the controller counted a clock twice. A bare d_cosim deck with steps of 0.02 ns reproduced it (the frame began two periods early and lasted four), and with one threshold at half the supply it keeps the RTL's timing at any step. The bridge now has that one threshold.
 
 Layout
 ------

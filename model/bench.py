@@ -57,7 +57,7 @@ def model_figures(parameters):
 
 
 def agreement_deck(folder):
-    text = decks.head("* agreement: whole modulator at 0.25 full scale from reset") + (
+    text = decks.head("* agreement: whole modulator at 0.25 full scale from reset") + decks.inline(
         f".include {AGREEMENT_DECK}\n.end\n")
     return characterise.simulate(folder, "circuit", text, minutes=CIRCUIT_MINUTES)
 

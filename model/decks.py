@@ -157,6 +157,23 @@ SPAN = 1.4
 STAIR_LEVELS = 6
 
 
+def inline(text, folder=ROOT):
+    """The project's own includes written out in place, as signoff does for its decks, with $ROOT set.
+
+    d_cosim finds the controller's image through $ROOT, which only signoff's decks would expand.
+    """
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = (folder / words[1].replace("$ROOT", str(ROOT))).resolve()
+            if ROOT in path.parents and path.is_file():
+                lines.append(inline(path.read_text(), path.parent))
+                continue
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines) + "\n"
+
+
 def head(title):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     return HEAD.format(title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
@@ -165,8 +182,8 @@ def head(title):
 
 def loop_deck(stage):
     other = 2 if stage == 1 else 1
-    return head(f"* integrator {stage} frozen in its integration phase") + LOOP.format(
-        root=ROOT, n=stage, other=other, phase2=1 if stage == 1 else 0, stepdm=1.0, period=PERIOD)
+    return head(f"* integrator {stage} frozen in its integration phase") + inline(LOOP.format(
+        root=ROOT, n=stage, other=other, phase2=1 if stage == 1 else 0, stepdm=1.0, period=PERIOD))
 
 
 def gain_deck(cell):

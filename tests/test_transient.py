@@ -79,3 +79,13 @@ def test_average_refuses_a_window_outside_the_record():
         transient.average(time, time, 0.5, 1.5)
     with pytest.raises(MeasurementError):
         transient.average(time, time, 0.5, 0.5)
+
+
+def test_overshoot_peak_window_leaves_out_a_later_kick():
+    time = np.linspace(0, 10, 10001)
+    values = 1 - np.exp(-5 * time)
+    values[(time > 6) & (time < 6.2)] += 0.3
+    assert transient.overshoot_pct(time, values, 0, 10) == pytest.approx(30, abs=0.1)
+    assert transient.overshoot_pct(time, values, 0, 10, peak_end=5) == 0
+    with pytest.raises(MeasurementError):
+        transient.overshoot_pct(time, values, 0, 10, peak_end=11)

@@ -35,7 +35,7 @@ The first integrator samples the input on 2 pF capacitors (Cs1, cap_mim_m3_1) in
 | vrefp, vrefn, vcm | input | 1.3, 0.5, 0.9 V | bench references |
 | clk | input | 2.048 MHz | edges of about 1 ns |
 | rst | input | logic | high clears both integrators and the bit |
-| int1_rst, int1_hold, dac1_mid, buf_en | input | logic | test-mode controls, pins until the test-mode controller is in |
+| tm0, tm1 | input | logic | test mode (tm1 tm0): 00 normal, 01 integrator step, 10 and 11 normal (reserved) |
 | bs | output | logic | bitstream, 1 for a positive input |
 | tp, tn | output | 0.2 to 0.4 V | first integrator through the test buffer, 10 pF pad load each |
 
@@ -112,7 +112,49 @@ The comparator bench at the five crossings of `sweeps/crossings.toml` leaves at 
 
 With the bench's settings the ss_cold sine loses one period to a flip of the comparator's bit latch between strobes (period 1593, as ph1 rose), after which the two DACs used different bits. A copy that saved the comparator's nodes around an earlier flip of the same kind showed it to be numerical: q and qb left the rails in one 2.2 ns step while both latch inputs stayed at the supply. With reltol = 1e-4 the same corner loses nothing and reads 82.6 dB, but the run takes 155 minutes of one core, so `make sine-corners` keeps the bench's settings and its ss_cold figure is not to be trusted (Design failures, Integrators).
 
-The behavioural-model rows (sndr, model_agreement, and the dynamic_range stretch row) and the controller's rows wait for those parts; `signoff/pending` lists them.
+### Behavioural model
+
+The specification's SNDR is carried by a Python model of the loop (`model/modulator.py`), because a 4096-sample transistor spectrum scatters by about 3 dB and a longer one takes hours. Each period runs the difference equations of both integrators as the circuit builds them:
+
+- charge conservation at each virtual ground with the OTA's DC gain at its present output (a table from a servoed DC sweep), the capacitor ratios and the virtual ground's other capacitance (from the measured feedback factor),
+- settling in the integration phase, slewing at the measured slew rate first and then with the time constant of the loop-gain crossover, over the measured phase width,
+- clipping at each OTA's output swing,
+- kT/C of Cs1, Cs2 and Cd2 at the corner's temperature (2 kT/C differential, twice a period),
+- capacitor mismatch, from the kit's own mismatch model drawn with the run's seed at the drawn sizes,
+- the comparator's offset and hysteresis from its trip points on a staircase,
+- OTA1 and OTA2 noise from `.noise` of each integrator frozen in its integration phase, referred to the virtual ground and folded into the first Nyquist zone, since the state keeps the virtual ground's noise as the sampling switch opens. ngspice has no periodic noise analysis, so this term is an estimate.
+
+The `model` bench (a command bench, `python3 -m model.bench model`) makes every one of these block simulations at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with OTA1 and the CMFB extracted, and then runs 65536 samples for four tones across the band at -6 dBFS with fixed seeds. It prints the lowest of the four as `sndr_db`, and the noise floor at -60 to -40 dBFS against full scale as `dr_db`. The `agreement` bench runs the same characterisation, the whole circuit for 512 periods at 0.25 full scale from reset, and the model over the same record, and prints the absolute difference of the bit densities.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_db, lowest of four tones (dB) | 81.6 | 81.7 | 80.3 |
+| SNDR of the tones in bins 13, 67, 131 and 211 (dB) | 82.4, 81.6, 81.7, 82.3 | 83.4, 81.7, 82.5, 83.2 | 81.6, 80.3, 80.9, 81.6 |
+| dr_db, stretch (dB) | 86.9 | 87.2 | 87.3 |
+| OTA1 loop crossover (MHz) / phase margin (deg) | 14.6 / 61.2 | | |
+| OTA1 slew rate (V/us) | 28.5 | | |
+
+These come from `signoff sim signoff/modulator.toml model --corner C` on 2026-12-26 (OTA1 and CMFB extracted, the rest schematic, model). Without its error terms the model gives the ideal loop's bits exactly, and over the four tones at tt the error terms take the ideal 84.2 to 85.3 dB down to 81.6 to 82.4 dB. Almost all of that is the OTA noise estimate (81.5 to 82.3 dB with it alone, from the same parameters run by hand), in which 150 uV rms of folded thermal noise a sample sits beside 6.3 uV of flicker in the band. The dynamic range stretch row is missed by about 3 dB, as the plan expected without a chopped first integrator.
+
+The planted fault `tests/faults/ota1_pair_one_unit.patch` leaves OTA1's input pair one unit a side instead of seven, in the schematic and the layout alike. The model's SNDR then reads 79.2 dB at tt and 78.4 dB at ff_hot, and the sndr row refuses it.
+
+### Test-mode controller
+
+`rtl/controller.sv` decodes tm0 and tm1 after a two-flip-flop synchronizer and takes a code only when two synchronized samples agree, so a 00 to 11 change with skewed pins never decodes as 01. rst asserts it asynchronously and is released through a two-stage reset synchronizer. In step mode it repeats the 32-period frame and drives int1_rst, int1_hold, dac1_mid and buf_en into the clock generator's retiming latches. int1_hold is issued a period early for every change, because the clock generator delays it by a period.
+
+| Frame period | int1_rst | int1_hold | dac1_mid | buf_en |
+|---|---|---|---|---|
+| lead period on entry | 0 | 1 | 0 | 1 |
+| 0 to 6 | 1 | 1 | 0 | 1 |
+| 7 | 1 | 0 | 0 | 1 |
+| 8 | 0 | 1 | 1 | 1 |
+| 9 to 31 | 0 | 1 | 1 | 1 |
+| normal mode | 0 | 0 | 0 | 0 |
+| pin reset | 1 | 1 | 0 | 0 |
+
+Each row gives the registered outputs from the clock edge that starts the period. After a pin reset int1_hold falls one edge before int1_rst. The `rtl` bench runs a self-checking Icarus testbench (`tb/controller_tb.sv`, with a reference model of its own, seed 1801) on the RTL and on the routed netlist with the kit's cell models, and the `flow` bench runs the kit's stock OpenROAD flow on sky130hd with slow and fast Liberty, a 5% derate and a hold margin of 0.1 ns (`flow/run.py`). The planted fault `tests/faults/controller_no_agreement.patch` drops the agreement check.
+
+In the whole-circuit benches the RTL runs in Icarus through ngspice's d_cosim (`circuit/controller.spice`), with a kit buffer on each output, so its logic adds no transistor steps to a period. The testmode bench drives the frame from the tm pins, pulses rst in the middle of the first frame and returns tm0 to normal during the second.
 
 ### Layout
 
@@ -180,12 +222,12 @@ A clean-clone CI run of these circuits and benches (2026-12-26, `.ci/run` with a
 
 ## Using it
 
-The project needs the `signoff` command (the project's sign-off, installed on this machine), ngspice 45, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with numpy, pytest and gdstk (from PyPI), and KLayout's Python module for the layout pictures. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on `signoff/pending`.
+The project needs the `signoff` command (the project's sign-off, installed on this machine), ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with numpy, pytest and gdstk (from PyPI), KLayout's Python module for the layout pictures, and matplotlib (from PyPI) for the datasheet's plots only. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on `signoff/pending`.
 
     make setup && PATH=$PWD/build/venv/bin:$PATH make main    # the whole modulator on transistors at tt (dc and sine)
     make setup && PATH=$PWD/build/venv/bin:$PATH make test    # tests, then signoff run, then the open list
 
-`make test` is the test command that `.ci/run` runs. Three targets run what CI leaves out: `make sine-corners` (the sine at ss_cold and ff_hot), `make offset-corners` (the 30 offset samples at ss_cold and ff_hot) and `make crossings` (each block's shortest bench at the crossings, which also types out the corners document's table). One bench at one corner runs with `signoff sim signoff/modulator.toml BENCH --corner tt`.
+`make test` is the test command that `.ci/run` runs. Four targets run what CI leaves out: `make sine-corners` (the sine at ss_cold and ff_hot), `make offset-corners` (the 30 offset samples at ss_cold and ff_hot), `make crossings` (each block's shortest bench at the crossings, which also types out the corners document's table) and `make spectrum-16k` (a 16384-sample transistor spectrum at tt on the schematic). `make controller` runs the stock flow and the controller's testbench by hand, and `make datasheet` regenerates the datasheet's tables and plots from a sign-off run. One bench at one corner runs with `signoff sim signoff/modulator.toml BENCH --corner tt`.
 
 ## Layout of the repository
 
@@ -194,9 +236,11 @@ The project needs the `signoff` command (the project's sign-off, installed on th
 | circuit/ | one hand-written SPICE subcircuit a block, and the integrator and modulator levels |
 | bench/ | the ngspice testbenches (stb1.sp and stb2.sp are typed out by stb_decks.py) |
 | analysis/ | measurement code behind the benches' figures |
-| model/ | the modulator's difference equations |
+| model/ | the behavioural model, its characterisation decks and its command benches |
+| rtl/, tb/, flow/ | the test-mode controller, its testbench and the script for the stock OpenROAD flow |
+| sweeps/ | configurations of runs kept out of CI (crossings, the 16384-sample spectrum) |
 | sizing/ | gm/ID and gate-delay tables and the scripts that generate them |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
-| tests/ | tests of the measurement code |
+| tests/ | tests of the measurement code and the model, the planted faults (faults/) |
 | layout/ | the gdstk script that draws OTA1 and the CMFB, and the script that renders their pictures |
-| doc/ | design review, design-failure notes and the layout pictures |
+| doc/ | datasheet with its generator and plots, design review, design-failure notes and the layout pictures |

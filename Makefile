@@ -4,7 +4,7 @@ CONFIG := signoff/modulator.toml
 LAYOUT_CONFIG := signoff/ota1.toml
 VENV := build/venv
 
-.PHONY: all build decks cosim datasheet sizing layout pictures setup test pytest signoff pending main controller sine-corners offset-corners crossings spectrum-16k clean
+.PHONY: all build decks cosim datasheet agreement sizing layout pictures setup test pytest signoff pending main controller sine-corners offset-corners crossings spectrum-16k clean
 
 all: build
 
@@ -90,6 +90,12 @@ offset-corners: build
 	signoff sim $(CONFIG) offset1 --corner ss_cold --samples 30 --schematic --out build/offset_ss_cold > build/offset_ss_cold.log 2>&1 & \
 	signoff sim $(CONFIG) offset1 --corner ff_hot --samples 30 --schematic --out build/offset_ff_hot > build/offset_ff_hot.log 2>&1 & \
 	wait; tail -n 3 build/offset_ss_cold.log build/offset_ff_hot.log
+
+# the model against the whole circuit at 0.25 full scale, each corner in parallel, about half an hour
+agreement: build
+	for corner in tt ss_cold ff_hot; do \
+	signoff sim sweeps/agreement.toml agreement --corner $$corner --out build/agreement_$$corner \
+	> build/agreement_$$corner.log 2>&1 & done; wait; tail -n 3 build/agreement_*.log
 
 # 16384-sample transistor spectrum at tt, schematic, about three hours of one core
 spectrum-16k: build

@@ -45,9 +45,12 @@ The results come from the sign-off run of CI (`make test`, which runs `signoff r
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|---|
+| sndr | lowest SNDR of four tones at -6 dBFS, 65536 samples (dB) | ≥ 80 | 81.6 | 81.7 | 80.3 | model | model, extracted OTA1 and CMFB |
+| dynamic_range (stretch) | noise floor at -60 to -40 dBFS below full scale (dB) | ≥ 90 | 86.9 | 87.2 | 87.3 | model | model, extracted OTA1 and CMFB |
+| model_agreement | bit density at 0.25 FS, model against transistors, 512 periods | ≤ 0.01 | 0.0039 | 0.0039 | 0.0020 | agreement | model and extracted core |
 | function_tt | SNDR at -6 dBFS, 4096 samples (dB) | ≥ 76 | 82.8 | – | – | sine | extracted |
-| function | bit density at 0.25 FS | 0.615 to 0.635 | 0.625 | 0.625 | 0.625 | dc | extracted |
-| power | total power (mW) | ≤ 1.0 | 0.729 | (0.471) | (1.089) | – | – | dc | extracted |
+| function | bit density at 0.25 FS | 0.615 to 0.635 | 0.623 | 0.623 | 0.623 | dc | extracted |
+| power | total power (mW) | ≤ 1.0 | 0.729 | (0.472) | (1.089) | dc | extracted |
 | offset | input offset, mean ± 3 sigma of 30 samples (mV) | ±12 | -4.71 to +4.50 | – | – | offset1 | extracted |
 | phase_margin_dm | first integrator, differential (deg) | ≥ 55 | 61.2 | 62.0 | 60.6 | stb1 | extracted |
 | phase_margin_cm | first integrator, common mode (deg) | ≥ 55 | 78.0 | 74.1 | 78.0 | stb1 | extracted |
@@ -60,12 +63,17 @@ The results come from the sign-off run of CI (`make test`, which runs `signoff r
 | settling | 0.05% of the clocked step (ns) | ≤ 200 | 81.9 | 100.4 | 70.4 | settle1 | extracted |
 | settle1_step | step against a1 (u - v) (%) | ±1 | -0.10 | +0.07 | -0.30 | settle1 | extracted |
 | reset_y1 | first integrator at the end of reset (mV) | ≤ 10 | 0.31 | 0.33 | 0.31 | settle1 | extracted |
-| test_overshoot (stretch) | pad overshoot of the test step (%) | ≤ 12 | 8.45 | 2.97 | 11.2 | testmode | extracted |
+| test_overshoot (stretch) | pad overshoot of the test step (%) | ≤ 12 | 7.51 | 2.52 | 10.2 | testmode | extracted |
 | testmode_step | test step at the integrator (mV) | 90 to 110 | 99.97 | 100.15 | 99.78 | testmode | extracted |
-| testmode_input_common_mode | virtual grounds against vcmi in the step (mV) | ±10 | 0.64 | 1.73 | 0.64 | testmode | extracted |
+| testmode_input_common_mode | virtual grounds against vcmi in the step (mV) | ±10 | 0.64 | 1.93 | 0.56 | testmode | extracted |
 | control_retiming | retimed edges inside a phase they gate | 0 | 0 | 0 | 0 | testmode | extracted |
 | dac_levels | periods with a DAC level other than the bit, of 235 checked | 0 | 0 | 0 | 0 | loop | extracted |
 | loop_transfers | periods more than 20 mV off the difference equations | 0 | 0 | 0 | 0 | loop | extracted |
+| logic_bench | testbench failures, RTL and routed netlist (11,304 checks each) | 0 | 0 | – | – | rtl | RTL and routed netlist |
+| logic_reset | outputs unknown after reset | 0 | 0 | – | – | rtl | RTL and routed netlist |
+| route_violations | router violations in the routed controller | 0 | 0 | – | – | flow | sky130hd, stock flow |
+| setup_slack_slow, hold_slack_slow | slow Liberty (ss, 100 C, 1.60 V), 5% derate (ns) | ≥ 0 | 18.87, 0.238 | – | – | flow | sky130hd, stock flow |
+| setup_slack_fast, hold_slack_fast | fast Liberty (ff, -40 C, 1.95 V), 5% derate (ns) | ≥ 0 | 19.61, 0.127 | – | – | flow | sky130hd, stock flow |
 | ota1_thermal_noise | 30 Hz to 8 kHz, input-referred (uV rms) | ≤ 6.3 | 1.80 | – | – | noise1 | extracted |
 | ota1_flicker_noise | 30 Hz to 8 kHz, input-referred (uV rms) | ≤ 6.3 | 6.02 | – | – | noise1 | extracted |
 | phase_margin_dm_2 | second integrator, differential (deg) | ≥ 55 | 71.8 | 75.7 | 71.3 | stb2 | schematic OTA2, extracted CMFB |

@@ -121,6 +121,8 @@ Behavioural model
 Test-mode controller
 --------------------
 
+**Sine past its time-out in CI.** With the agreement bench in CI, its three whole-circuit records ran beside the dc runs and the sine, and every one of them took about twice its time alone (dc at tt, 25 minutes against 10.2). The sine at tt ran past its 95-minute time-out and CI used 386.7 core-minutes (run 6 of 3919e3e). The agreement bench runs outside CI instead (``make agreement``).
+
 **Two clock edges for one.** The first testmode run with the controller in d_cosim started the frame a period early and held int1_rst for seven periods instead of eight (tt, extracted core). Its input bridge had thresholds at 0.45 and 0.55 of the supply, and between them it passes an unknown. Verilog takes 0 to x and then x to 1 as two rising edges, so whenever the solver put a time point inside that 0.2 ns band the controller counted a clock twice. A bare d_cosim deck with steps of 0.02 ns reproduced it (the frame began two periods early and lasted four), and with one threshold at half the supply it keeps the RTL's timing at any step. The bridge now has that one threshold.
 
 Layout

@@ -47,7 +47,7 @@ The results come from the sign-off run of CI (`make test`, which runs `signoff r
 |---|---|---|---|---|---|---|---|
 | sndr | lowest SNDR of four tones at -6 dBFS, 65536 samples (dB) | ≥ 80 | 81.6 | 81.7 | 80.3 | model | model, extracted OTA1 and CMFB |
 | dynamic_range (stretch) | noise floor at -60 to -40 dBFS below full scale (dB) | ≥ 90 | 86.9 | 87.2 | 87.3 | model | model, extracted OTA1 and CMFB |
-| model_agreement | bit density at 0.25 FS, model against transistors, 512 periods | ≤ 0.01 | 0.0039 | 0.0039 | 0.0020 | agreement | model and extracted core |
+| model_agreement (pending, outside CI) | bit density at 0.25 FS, model against transistors, 512 periods | ≤ 0.01 | 0.0039 | 0.0039 | 0.0020 | agreement, CI run 6 | model and extracted core |
 | function_tt | SNDR at -6 dBFS, 4096 samples (dB) | ≥ 76 | 82.8 | – | – | sine | extracted |
 | function | bit density at 0.25 FS | 0.615 to 0.635 | 0.623 | 0.623 | 0.623 | dc | extracted |
 | power | total power (mW) | ≤ 1.0 | 0.729 | (0.472) | (1.089) | dc | extracted |
@@ -132,7 +132,7 @@ The specification's SNDR is carried by a Python model of the loop (`model/modula
 - the comparator's offset and hysteresis from its trip points on a staircase,
 - OTA1 and OTA2 noise from `.noise` of each integrator frozen in its integration phase, referred to the virtual ground and folded into the first Nyquist zone, since the state keeps the virtual ground's noise as the sampling switch opens. ngspice has no periodic noise analysis, so this term is an estimate.
 
-The `model` bench (a command bench, `python3 -m model.bench model`) makes every one of these block simulations at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with OTA1 and the CMFB extracted, and then runs 65536 samples for four tones across the band at -6 dBFS with fixed seeds. It prints the lowest of the four as `sndr_db`, and the noise floor at -60 to -40 dBFS against full scale as `dr_db`. The `agreement` bench runs the same characterisation, the whole circuit for 512 periods at 0.25 full scale from reset, and the model over the same record, and prints the absolute difference of the bit densities.
+The `model` bench (a command bench, `python3 -m model.bench model`) makes every one of these block simulations at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with OTA1 and the CMFB extracted, and then runs 65536 samples for four tones across the band at -6 dBFS with fixed seeds. It prints the lowest of the four as `sndr_db`, and the noise floor at -60 to -40 dBFS against full scale as `dr_db`. The `agreement` bench runs the same characterisation, the whole circuit for 512 periods at 0.25 full scale from reset, and the model over the same record, and prints the absolute difference of the bit densities. It runs outside CI (`make agreement`, see Cost of CI). In CI run 6 it read 0.0039, 0.0039 and 0.0020 at tt, ss_cold and ff_hot (model against the extracted core with the controller), and the first runs without the controller read 0.0020, 0.0020 and 0 (`signoff sim`, 2026-12-26).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -222,11 +222,15 @@ The dc times above are of two transients each: ngspice in batch mode ran the dc 
 
 The SNDR figures differ by 2.7 dB, about the scatter of one 4096-sample record of this tone (design review, case 4), so the loop bench judges the settings instead. With the guards its state errors are no larger than before at every corner, with no lost transfer, no DAC mismatch and no decision against y2 beyond 1.1 mV.
 
-Halving the cost needs looser settings still, and those lose comparator decisions at tt or let the bit latch flip between strobes at ss_cold (Design failures, Simulator settings). The 30 fF on the clock generator's latches costs nothing measurable (190 s for the tt loop without them). The sine bench's time-out is 95 minutes. On the extracted core its run at tt took about 62 minutes in a loaded CI run, and a loaded machine runs ngspice up to 40% slower, so the time-out leaves that room and still ends inside CI's 120 minutes.
+Halving the cost needs looser settings still, and those lose comparator decisions at tt or let the bit latch flip between strobes at ss_cold (Design failures, Simulator settings). The 30 fF on the clock generator's latches costs nothing measurable (190 s for the tt loop without them). The sine bench's time-out is 110 minutes. On the extracted core its run at tt took about 62 minutes in a loaded CI run before the controller, the controller's d_cosim adds about 9%, and CI run 6 showed that seven whole-circuit records side by side slow each about twice. CI starts the sine about 4 minutes in and runs the planted faults, about 4 minutes, after it, so 110 minutes is the most that still ends inside CI's 120.
 
 ### Cost of CI
 
-A clean-clone CI run of these circuits and benches (2026-12-26, `.ci/run` with an empty HOME) took 63.5 minutes on 8 cores and 138 core-minutes (user time of `.ci/run`), with two other simulations on the machine for most of it, under the 150 core-minutes that CI may use. The next one, of the same circuits and benches with only the documents changed, took 59.9 minutes and 128.6 core-minutes with nothing else on the machine, and printed the same figures. The sine bench at tt ran for about an hour of one core on the extracted core and is the critical path. The dc bench, which now runs its transient once, took 10.2, 12.2 and 9.8 minutes at tt, ss_cold and ff_hot against 15.0, 17.4 and 15.4 in the run before, and every bench now solves with KLU (the offset bench's sample 5 took 26 s of one core against 34 s, with the same figures). The run before these changes took 57 minutes and 156 core-minutes with one other simulation beside it. The other benches were not timed one by one.
+Before the model and the controller, a clean-clone CI run (`.ci/run` with an empty HOME, 2026-12-26) took 59.9 minutes on 8 cores and 128.6 core-minutes (user time of `.ci/run`), with the sine at tt as its critical path at about an hour of one core on the extracted core.
+
+The first clean-clone run with the model, the controller in the whole-circuit benches and the agreement bench (run 6, commit 3919e3e, 2026-12-26) took 103.7 minutes and 386.7 core-minutes, with the 16384-sample spectrum running beside it. Every row but one was measured and met, and all three planted faults were caught. The sine ran past its 95-minute time-out. Seven whole-circuit records (the sine, dc and agreement at three corners) ran side by side for the first 50 minutes, and each took about twice its time alone: dc at tt took 25 minutes against 10.2 in the run before. Alone, the controller's d_cosim adds about 9% to a whole-circuit period (129 s against 119 s for the first 73 periods of the sine deck at tt, extracted core, with and without it).
+
+The agreement bench now runs outside CI (`make agreement`), and its row is on `signoff/pending` with the figures of run 6. The remaining additions are the model bench at three corners (about three minutes each), its planted fault, the controller's rtl and flow benches (about two minutes each), its fault, and a testmode frame of 58 periods instead of 37. The figures of the run that checks this commit are below.
 
 ## Using it
 

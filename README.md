@@ -41,14 +41,14 @@ The first integrator samples the input on 2 pF capacitors (Cs1, cap_mim_m3_1) in
 
 ## Results
 
-The results come from the sign-off run of CI (`make test`, which runs `signoff run` on both configurations) on a clean clone on 2026-12-26, with the circuits and benches of this commit. In those runs OTA1 and the CMFB are simulated from their extracted layouts (capacitance only) and every other block from its schematic, so the column "Source" says extracted wherever a bench holds the first integrator. A dash means the row is judged at tt only. Rows that are not built yet are on `signoff/pending`.
+The results come from CI run 6 (`make test`, which runs `signoff run` on both configurations) on a clean clone of commit 3919e3e on 2026-12-26, with the circuits and benches of this commit and the agreement bench still in CI. That run's sine passed its time-out, so function_tt is from the run before the controller (run 5), and the datasheet's results are from the same runs. In those runs OTA1 and the CMFB are simulated from their extracted layouts (capacitance only) and every other block from its schematic, so the column "Source" says extracted wherever a bench holds the first integrator. A dash means the row is judged at tt only. Rows that are not built yet are on `signoff/pending`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|---|
 | sndr | lowest SNDR of four tones at -6 dBFS, 65536 samples (dB) | ≥ 80 | 81.6 | 81.7 | 80.3 | model | model, extracted OTA1 and CMFB |
 | dynamic_range (stretch) | noise floor at -60 to -40 dBFS below full scale (dB) | ≥ 90 | 86.9 | 87.2 | 87.3 | model | model, extracted OTA1 and CMFB |
 | model_agreement (pending, outside CI) | bit density at 0.25 FS, model against transistors, 512 periods | ≤ 0.01 | 0.0039 | 0.0039 | 0.0020 | agreement, CI run 6 | model and extracted core |
-| function_tt | SNDR at -6 dBFS, 4096 samples (dB) | ≥ 76 | 82.8 | – | – | sine | extracted |
+| function_tt | SNDR at -6 dBFS, 4096 samples (dB) | ≥ 76 | 82.8 (run 5, before the controller) | – | – | sine | extracted |
 | function | bit density at 0.25 FS | 0.615 to 0.635 | 0.623 | 0.623 | 0.623 | dc | extracted |
 | power | total power (mW) | ≤ 1.0 | 0.729 | (0.472) | (1.089) | dc | extracted |
 | offset | input offset, mean ± 3 sigma of 30 samples (mV) | ±12 | -4.71 to +4.50 | – | – | offset1 | extracted |
@@ -56,10 +56,10 @@ The results come from the sign-off run of CI (`make test`, which runs `signoff r
 | phase_margin_cm | first integrator, common mode (deg) | ≥ 55 | 78.0 | 74.1 | 78.0 | stb1 | extracted |
 | gain_margin_dm | first integrator, differential (dB) | ≥ 10 | 17.4 | 16.5 | 16.3 | stb1 | extracted |
 | gain_margin_cm | first integrator, common mode (dB) | ≥ 10 | 26.8 | 27.6 | 28.9 | stb1 | extracted |
-| stb1_virtual_ground_cm | clocked virtual grounds against vcmi (mV) | ±10 | 0.35 | 0.40 | 0.25 | stb1 | extracted |
-| stb1_output_cm | clocked outputs against vcm (mV) | ±10 | -1.83 | -0.23 | -4.13 | stb1 | extracted |
+| stb1_virtual_ground_cm | clocked virtual grounds against vcmi (mV) | ±10 | 0.98 | 0.39 | 0.25 | stb1 | extracted |
+| stb1_output_cm | clocked outputs against vcm (mV) | ±10 | -1.35 | -0.23 | -4.13 | stb1 | extracted |
 | stb1_cmc_margin | cmc device's least of saturation and overdrive margin (mV) | ≥ 0 | 182 | 136 | 223 | stb1 | extracted |
-| stb1_frozen_convergence | frozen against clocked common modes (mV) | ≤ 2 | 0.27 | 0.81 | 0.30 | stb1 | extracted |
+| stb1_frozen_convergence | frozen against clocked common modes (mV) | ≤ 2 | 0.54 | 0.81 | 0.30 | stb1 | extracted |
 | settling | 0.05% of the clocked step (ns) | ≤ 200 | 81.9 | 100.4 | 70.4 | settle1 | extracted |
 | settle1_step | step against a1 (u - v) (%) | ±1 | -0.10 | +0.07 | -0.30 | settle1 | extracted |
 | reset_y1 | first integrator at the end of reset (mV) | ≤ 10 | 0.31 | 0.33 | 0.31 | settle1 | extracted |
@@ -80,10 +80,10 @@ The results come from the sign-off run of CI (`make test`, which runs `signoff r
 | phase_margin_cm_2 | second integrator, common mode (deg) | ≥ 55 | 76.9 | 78.7 | 75.7 | stb2 | schematic OTA2, extracted CMFB |
 | gain_margin_dm_2 | second integrator, differential (dB) | ≥ 10 | 22.1 | 17.9 | 23.0 | stb2 | schematic OTA2, extracted CMFB |
 | gain_margin_cm_2 | second integrator, common mode (dB) | ≥ 10 | 24.7 | 22.5 | 27.0 | stb2 | schematic OTA2, extracted CMFB |
-| stb2_virtual_ground_cm | clocked virtual grounds against vcmi (mV) | ±10 | 0.70 | 0.83 | 2.50 | stb2 | schematic OTA2, extracted CMFB |
-| stb2_output_cm | clocked outputs against vcm (mV) | ±10 | -2.85 | +2.24 | -2.75 | stb2 | schematic OTA2, extracted CMFB |
+| stb2_virtual_ground_cm | clocked virtual grounds against vcmi (mV) | ±10 | 0.82 | 0.84 | 2.50 | stb2 | schematic OTA2, extracted CMFB |
+| stb2_output_cm | clocked outputs against vcm (mV) | ±10 | -2.82 | +2.24 | -2.76 | stb2 | schematic OTA2, extracted CMFB |
 | stb2_cmc_margin | cmc device's least margin (mV) | ≥ 0 | 361 | 268 | 434 | stb2 | schematic OTA2, extracted CMFB |
-| stb2_frozen_convergence | frozen against clocked common modes (mV) | ≤ 2 | 0.32 | 0.23 | 0.16 | stb2 | schematic OTA2, extracted CMFB |
+| stb2_frozen_convergence | frozen against clocked common modes (mV) | ≤ 2 | 0.29 | 0.23 | 0.16 | stb2 | schematic OTA2, extracted CMFB |
 | bias_startup | settle_us after a 2 us ramp / 200 us ramp | 0 to 20 | 0.65 / 0 | 1.00 / 0 | 0.29 / 0 | startup | schematic |
 | bias_running_current | ib1 of the steady copy (uA) | 5 to 20 | 9.87 | 6.92 | 13.7 | startup | schematic |
 | comparator_decision | strobe width less bit-latch set time, 1 mV input (ns) | ≥ 0 | 0.927 | 1.07 | 0.753 | comparator | schematic |

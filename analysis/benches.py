@@ -29,14 +29,18 @@ def corner_value(name):
     return deck.number(text)
 
 
-def loop_margins(folder, kind, tag):
+def loop_response(folder, kind, tag):
+    """(frequency, T) of one loop from its voltage and current injection files."""
     voltage = wrdata.read(folder / f"{kind}_v_{tag}.txt", minimum_rows=10)
     current = wrdata.read(folder / f"{kind}_i_{tag}.txt", minimum_rows=10)
     frequency = wrdata.column(voltage, "frequency")
     if len(frequency) != len(current["frequency"]) or not np.allclose(frequency, current["frequency"]):
         raise MeasurementError(f"the {kind} {tag} injections were swept over different frequencies")
-    gain = margins.loop_gain(wrdata.column(voltage, "tv"), wrdata.column(current, "ti"))
-    return margins.margins(frequency, gain, fstop=BREAK_FSTOP)
+    return frequency, margins.loop_gain(wrdata.column(voltage, "tv"), wrdata.column(current, "ti"))
+
+
+def loop_margins(folder, kind, tag):
+    return margins.margins(*loop_response(folder, kind, tag), fstop=BREAK_FSTOP)
 
 
 def stb(folder, deck_path):

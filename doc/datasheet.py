@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analysis import MeasurementError, deck, digital, margins, overshoot, spectrum, wrdata  # noqa: E402
+from analysis import MeasurementError, benches, deck, digital, margins, overshoot, spectrum, wrdata  # noqa: E402
 from model import bench  # noqa: E402
 from model.modulator import OVERSAMPLING, Modulator, Parameters, sine  # noqa: E402
 
@@ -204,12 +204,8 @@ def plot_sndr(parameters_path, path):
 def bits_from_run(path, deck_path, supply):
     values = deck.params(deck_path)
     nreset, nsettle, nrecord, tone = deck.need(values, "nreset", "nsettle", "nrecord", "tonebin")
-    samples = wrdata.read(path)
-    bits = digital.to_bits(wrdata.column(samples, "v(bs)"), supply)
-    first = int(nreset + nsettle)
-    if first + int(nrecord) + 1 > len(bits):
-        raise MeasurementError(f"{path} holds {len(bits)} periods, short of {first + int(nrecord) + 1}: truncated")
-    return bits[first + 1:first + int(nrecord) + 1], int(tone)
+    bits = digital.to_bits(wrdata.column(wrdata.read(path), "v(bs)"), supply)
+    return benches.record(bits, nreset + nsettle, nrecord), int(tone)
 
 
 def plot_spectrum(bits, tone, title, path):
@@ -235,12 +231,8 @@ def plot_spectrum(bits, tone, title, path):
 
 
 def plot_loop_gain(folder, title, path):
-    folder = Path(folder)
-    voltage = wrdata.read(folder / "dm_v_main.txt", minimum_rows=10)
-    current = wrdata.read(folder / "dm_i_main.txt", minimum_rows=10)
-    frequency = wrdata.column(voltage, "frequency")
-    gain = margins.loop_gain(wrdata.column(voltage, "tv"), wrdata.column(current, "ti"))
-    found = margins.margins(frequency, gain, fstop=10e9)
+    frequency, gain = benches.loop_response(Path(folder), "dm", "main")
+    found = margins.margins(frequency, gain, fstop=benches.BREAK_FSTOP)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360 * round(phase[0] / 360)
     pyplot = figure()

@@ -12,6 +12,7 @@ WINDOW_S = 240e-9
 PAD_F = 10e-12
 SWEEP_HZ = np.logspace(1, 10, 721)
 MILLER_SCALES = np.exp(np.linspace(math.log(0.2), math.log(4.0), 61))
+OUTPUT_OHMS = np.exp(np.linspace(math.log(10.0), math.log(1e5), 41))
 
 
 class Circuit:
@@ -253,34 +254,121 @@ def overshoots(network, window_s=WINDOW_S):
             transient.overshoot_pct(time, response.pad, time[0], time[-1]))
 
 
-def fit(network, crossover_hz, phase_margin_deg, pad_pct, iterations=60):
-    """The network with its OTA's unity-gain frequency, second pole and output resistance set so that
-    its loop gain crosses where stb1's does, with the same margin, and its pad shows the measured
-    overshoot."""
-    target = np.array([math.log(crossover_hz), phase_margin_deg, pad_pct])
-    amplifier = network.amplifier
-    variables = np.log([amplifier.unity_hz, amplifier.pole_hz, amplifier.output_ohm])
+def match_loop(network, output_ohm, crossover_hz, phase_margin_deg, start, iterations=40):
+    """The network with the given output resistance and the unity-gain frequency and second pole that
+    put its loop gain's crossover and margin at stb1's, by damped Newton from start (unity, pole)."""
+    target = np.array([math.log(crossover_hz), phase_margin_deg])
+    variables = np.log(np.asarray(start, dtype=float))
 
     def figures(point):
-        unity, pole, resistance = np.exp(point)
+        unity, pole = np.exp(point)
         trial = dataclasses.replace(network, amplifier=dataclasses.replace(
-            amplifier, unity_hz=unity, pole_hz=pole, output_ohm=resistance))
+            network.amplifier, unity_hz=unity, pole_hz=pole, output_ohm=output_ohm))
         found, phase = margin(trial)
-        return np.array([math.log(found), phase, overshoots(trial)[1]]), trial
+        return np.array([math.log(found), phase]), trial
 
+    values, trial = figures(variables)
     for _ in range(iterations):
-        values, trial = figures(variables)
         error = values - target
-        if abs(error[0]) < 1e-5 and abs(error[1]) < 1e-3 and abs(error[2]) < 1e-3:
+        if abs(error[0]) < 1e-6 and abs(error[1]) < 1e-4:
             return trial
-        jacobian = np.empty((3, 3))
-        for column in range(3):
+        jacobian = np.empty((2, 2))
+        for column in range(2):
             shifted = variables.copy()
             shifted[column] += 1e-4
             jacobian[:, column] = (figures(shifted)[0] - values) / 1e-4
-        variables += np.clip(np.linalg.lstsq(jacobian, -error, rcond=None)[0], -0.3, 0.3)
-    raise MeasurementError(f"no two-pole OTA gives {crossover_hz / 1e6:.3g} MHz and {phase_margin_deg:.3g} degrees "
-                           f"with {pad_pct:.3g}% at the pad")
+        try:
+            step = np.clip(np.linalg.solve(jacobian, -error), -0.3, 0.3)
+        except np.linalg.LinAlgError:
+            break
+
+        # halve the step until the error falls, because a full step can jump to another 0 dB crossing
+        for _ in range(8):
+            try:
+                candidate, candidate_trial = figures(variables + step)
+            except MeasurementError:
+                candidate = None
+            if candidate is not None and np.linalg.norm((candidate - target) / [1e-2, 1]) < \
+                    np.linalg.norm(error / [1e-2, 1]):
+                break
+            step /= 2
+        else:
+            break
+        variables, values, trial = variables + step, candidate, candidate_trial
+    raise MeasurementError(f"no unity-gain frequency and second pole give {crossover_hz / 1e6:.3g} MHz and "
+                           f"{phase_margin_deg:.3g} degrees with {output_ohm:.3g} ohm at the output")
+
+
+def fit(network, crossover_hz, phase_margin_deg, pad_pct, output_ohms=OUTPUT_OHMS):
+    """The network with its OTA's unity-gain frequency, second pole and output resistance set so that
+    its loop gain crosses where stb1's does, with the same margin, and its pad shows the measured
+    overshoot.
+
+    The output resistance is searched on its own, with the loop matched to stb1 at every trial. The
+    pad's overshoot first falls and then rises with the output resistance, so an overshoot between
+    its least and its value at low resistance is reached twice. We take the higher resistance, where
+    the feedthrough through Ci1 sets the overshoot.
+    """
+
+    # rows of log resistance, overshoot error and matched network
+    def row(point, near):
+        guess = (near.amplifier.unity_hz, near.amplifier.pole_hz)
+        trial = match_loop(network, math.exp(point), crossover_hz, phase_margin_deg, guess)
+        return point, overshoots(trial)[1] - pad_pct, trial
+
+    def brackets(rows):
+        return [number for number in range(len(rows) - 1) if rows[number][1] < 0 <= rows[number + 1][1]]
+
+    # coarse scan up the resistances, each trial starting from the last
+    scanned, near, misses = [], network, 0
+    for output_ohm in output_ohms:
+        try:
+            scanned.append(row(math.log(output_ohm), near))
+        except MeasurementError:
+            misses += bool(scanned)
+            if misses == 3:
+                break
+            continue
+        near, misses = scanned[-1][2], 0
+    if not scanned:
+        raise MeasurementError(f"no two-pole OTA gives {crossover_hz / 1e6:.3g} MHz and {phase_margin_deg:.3g} "
+                               f"degrees at any output resistance")
+
+    # A target near the least overshoot can lie between the scan's points, so the least is refined
+    # by golden section before the fit is refused.
+    least = min(range(len(scanned)), key=lambda number: scanned[number][1])
+    if not brackets(scanned) and 0 < least < len(scanned) - 1:
+        left, bottom, right = scanned[least - 1:least + 2]
+        ratio = (math.sqrt(5) - 1) / 2
+        for _ in range(30):
+            inner = row(right[0] - ratio * (right[0] - left[0]), bottom[2])
+            outer = row(left[0] + ratio * (right[0] - left[0]), bottom[2])
+            left, right = (left, outer) if inner[1] < outer[1] else (inner, right)
+            bottom = min(bottom, inner, outer, key=lambda candidate: candidate[1])
+            if abs(bottom[1]) < 1e-3:
+                return bottom[2]
+        scanned = sorted(scanned + [bottom], key=lambda candidate: candidate[0])
+    found = brackets(scanned)
+    if not found:
+        reach = min(candidate[1] for candidate in scanned) + pad_pct
+        raise MeasurementError(f"no two-pole OTA gives {crossover_hz / 1e6:.3g} MHz and {phase_margin_deg:.3g} "
+                               f"degrees with {pad_pct:.3g}% at the pad; the network reaches {reach:.3g}% at least")
+
+    # regula falsi in log resistance, Illinois variant
+    low, high = scanned[found[-1]], scanned[found[-1] + 1]
+    kept = None
+    for _ in range(60):
+        point = high[0] - high[1] * (high[0] - low[0]) / (high[1] - low[1])
+        trial = row(point, low[2] if point - low[0] < high[0] - point else high[2])
+        if abs(trial[1]) < 1e-3:
+            return trial[2]
+        if trial[1] < 0:
+            low, high = trial, (high[0], high[1] / 2, high[2]) if kept == "high" else high
+            kept = "high"
+        else:
+            low, high = (low[0], low[1] / 2, low[2]) if kept == "low" else low, trial
+            kept = "low"
+    raise MeasurementError(f"the output resistance for {pad_pct:.3g}% at the pad did not converge")
 
 
 @dataclasses.dataclass
@@ -296,25 +384,31 @@ class Figures:
     gain: float
     buffer_gain: float        # fitted to the testmode step's y1 and pads
     buffer_pole_hz: float
+    switch_ohm: float         # DAC and top-plate switches in series with Cs1 in ph2
 
 
 # From runs of 2026-12-26 with OTA1 and the CMFB extracted (capacitance only) and the rest schematic:
 # stb1 and testmode at each corner (signoff sim signoff/modulator.toml BENCH --corner C), the pad's
 # overshoot read within the transfer, and the capacitors, feedback factor and gain of the model
 # bench's block runs (signoff sim signoff/modulator.toml model --corner C).
+# The switch resistance is the sum of two small-signal on-resistances from DC runs of the wn=4 wp=8
+# lvt transmission gate on the kit's models at each corner (2026-12-26). The test step's DAC switch
+# goes to vcm, so it is taken at 0.9 V, and the top-plate switch at vcmi, which is vdd/3.
+#   tt       544 ohm at 0.9 V, 276 ohm at 0.60 V
+#   ss_cold 1919 ohm at 0.9 V, 321 ohm at 0.57 V
+#   ff_hot   332 ohm at 0.9 V, 233 ohm at 0.63 V
 CORNERS = {
     "tt": Figures(14.567e6, 61.21, 8.450, 1.99986e-12, 3.99978e-12, 0.49982e-12, 0.60395, 7113,
-                  0.8510, 111.0e6),
+                  0.8510, 111.0e6, 820.0),
     "ss_cold": Figures(12.533e6, 62.04, 2.026, 2.24326e-12, 4.47872e-12, 0.56402e-12, 0.61867, 6688,
-                       0.8472, 107.5e6),
+                       0.8472, 107.5e6, 2240.0),
     "ff_hot": Figures(17.142e6, 60.64, 11.198, 1.76920e-12, 3.54469e-12, 0.43951e-12, 0.58707, 3750,
-                      0.8331, 121.8e6),
+                      0.8331, 121.8e6, 565.0),
 }
 
 # The rest of the output's load, which no run gives apart: CMFB sense and refresh capacitors
-# (0.2 pF), the buffer's gate and wiring. Switches in series with Cs1 in ph2: DAC and top plate.
+# (0.2 pF), the buffer's gate and wiring
 OTHER_LOAD_F = 0.255e-12
-SWITCH_OHM = 500.0
 BOTTOM_F = 60e-15
 
 
@@ -328,7 +422,7 @@ def corner_network(name):
     amplifier = TwoPole(2 * figures.crossover_hz, 2.5 * figures.crossover_hz, 500.0, gain=figures.gain)
     network = Network(amplifier,
                       figures.sample_f, figures.integrate_f, parasitic, figures.next_sample_f + OTHER_LOAD_F * scale,
-                      switch_ohm=SWITCH_OHM, bottom_f=BOTTOM_F * scale, buffer_gain=figures.buffer_gain,
+                      switch_ohm=figures.switch_ohm, bottom_f=BOTTOM_F * scale, buffer_gain=figures.buffer_gain,
                       buffer_pole_hz=figures.buffer_pole_hz)
     return fit(network, figures.crossover_hz, figures.phase_margin_deg, figures.pad_pct)
 

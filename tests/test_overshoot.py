@@ -81,6 +81,40 @@ def test_fit_reaches_its_targets():
         overshoot.fit(design(), 14.6e6, 61.2, 0.01)
 
 
+def known(switch_ohm, output_ohm):
+    """design() behind another switch and output resistance, its loop and pad figures, and the same
+    network with the start that corner_network gives the fit."""
+    network = dataclasses.replace(design(), switch_ohm=switch_ohm)
+    network = dataclasses.replace(network, amplifier=dataclasses.replace(network.amplifier, output_ohm=output_ohm))
+    unity, phase_margin = overshoot.margin(network)
+    pad = overshoot.overshoots(network)[1]
+    start = dataclasses.replace(network, amplifier=dataclasses.replace(
+        network.amplifier, unity_hz=2 * unity, pole_hz=2.5 * unity, output_ohm=500.0))
+    return network, (unity, phase_margin, pad), start
+
+
+@pytest.mark.parametrize("switch_ohm, output_ohm", [(1500, 1200), (2240, 2000)])
+def test_fit_recovers_a_known_amplifier(switch_ohm, output_ohm):
+    network, targets, start = known(switch_ohm, output_ohm)
+    fitted = overshoot.fit(start, *targets).amplifier
+    assert fitted.unity_hz == pytest.approx(network.amplifier.unity_hz, rel=1e-3)
+    assert fitted.pole_hz == pytest.approx(network.amplifier.pole_hz, rel=1e-3)
+    assert fitted.output_ohm == pytest.approx(output_ohm, rel=1e-3)
+
+
+def test_fit_reaches_the_least_overshoot_and_takes_the_higher_of_two_resistances():
+    # 730 ohm sits at the least overshoot behind 2240 ohm and on the falling side behind 3000 ohm,
+    # where about 900 ohm on the rising side gives the same figures
+    for switch_ohm, least, most in ((2240, 700, 760), (3000, 850, 950)):
+        _, targets, start = known(switch_ohm, 730.0)
+        fitted = overshoot.fit(start, *targets)
+        unity, phase_margin = overshoot.margin(fitted)
+        assert unity == pytest.approx(targets[0], rel=1e-4)
+        assert phase_margin == pytest.approx(targets[1], abs=0.01)
+        assert overshoot.overshoots(fitted)[1] == pytest.approx(targets[2], abs=0.01)
+        assert least < fitted.amplifier.output_ohm < most
+
+
 def test_the_map_is_monotonic_and_reads_back_its_rows():
     table = overshoot.table(design(), scales=np.linspace(0.5, 2.0, 16))
     assert np.all(np.diff(table.phase_margin_deg) > 0)

@@ -4,11 +4,11 @@ CONFIG := signoff/modulator.toml
 LAYOUT_CONFIG := signoff/ota1.toml
 VENV := build/venv
 
-.PHONY: all build decks cosim datasheet agreement sizing layout pictures setup test pytest signoff pending main controller sine-corners offset-corners crossings spectrum-16k clean
+.PHONY: all build decks cosim datasheet agreement sizing layout extract pictures setup test pytest signoff pending main sine controller sine-corners offset-corners crossings spectrum-16k clean
 
 all: build
 
-build: decks layout cosim
+build: decks extract cosim
 
 # the controller's RTL as a Verilator library for d_cosim in the whole-circuit benches
 cosim: build/cosim/controller_cosim.so
@@ -33,6 +33,14 @@ sizing:
 # first OTA and CMFB layouts, drawn by gdstk, and their pictures (KLayout's Python)
 layout:
 	$(PYTHON) layout/ota1.py --out build/gds
+
+# Magic's extraction gives every finger of a device its own instance. The simulated netlists carry
+# each device's fingers as one instance with m and mult, which keeps every wire and junction
+# capacitance and takes about a fifth off a whole-circuit period.
+extract: layout
+	signoff extract $(LAYOUT_CONFIG) ota1 cmfb
+	$(PYTHON) layout/merge_fingers.py build/extracted/ota1.spice build/extracted/ota1_merged.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/cmfb.spice build/extracted/cmfb_merged.spice
 
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 pictures: layout
@@ -63,7 +71,12 @@ pending:
 # the whole modulator on transistors at the typical corner
 main: build
 	signoff sim $(CONFIG) dc --corner tt
-	signoff sim $(CONFIG) sine --corner tt
+	$(MAKE) sine
+
+# the 4096-sample sine at tt on the extracted core, about 100 minutes of one core
+sine: build
+	signoff sim sweeps/sine.toml sine --corner tt --out build/sine_tt > build/sine_tt.log 2>&1; \
+	status=$$?; tail -n 3 build/sine_tt.log; exit $$status
 
 # test-mode controller through the stock flow, then its testbench on the RTL and the routed netlist
 controller:
@@ -82,8 +95,8 @@ datasheet:
 
 # runs kept out of CI and recorded in the README and the corners document
 sine-corners: build
-	signoff sim $(CONFIG) sine --corner ss_cold --schematic --out build/sine_ss_cold > build/sine_ss_cold.log 2>&1 & \
-	signoff sim $(CONFIG) sine --corner ff_hot --schematic --out build/sine_ff_hot > build/sine_ff_hot.log 2>&1 & \
+	signoff sim sweeps/sine.toml sine --corner ss_cold --schematic --out build/sine_ss_cold > build/sine_ss_cold.log 2>&1 & \
+	signoff sim sweeps/sine.toml sine --corner ff_hot --schematic --out build/sine_ff_hot > build/sine_ff_hot.log 2>&1 & \
 	wait; tail -n 3 build/sine_ss_cold.log build/sine_ff_hot.log
 
 offset-corners: build

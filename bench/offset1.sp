@@ -7,6 +7,11 @@
 .param vdd=1.8 vcm=0.9 vrefp=1.3 vrefn=0.5
 .param period=488.28125n nreset=3 ndrift=16
 
+* Gear with device bypass and ten times the default charge tolerance, as in the conversion
+* benches. Mismatch sample 1 at tt (extracted core) read an offset of -1.081 mV against -1.045 mV
+* with the trapezoidal rule, in 0.65 of the time, which counts at 30 samples a run.
+.options method=gear bypass=1 chgtol=1e-13
+
 Vsp sp 0 {vcm}
 Vsn sn 0 {vcm}
 

@@ -104,14 +104,27 @@ def dc_gain(folder):
     # the secant gain of each segment, at its midpoint's distance from zero
     middle = (output[1:] + output[:-1]) / 2
     secant = np.diff(output) / np.diff(difference)
-    if np.any(secant <= 0):
-        raise MeasurementError("the DC transfer is not monotonic")
+
+    # Past the swing the servo can drive the OTA's input the other way, so the sweep's end
+    # segments turn back. They lie outside the swing and are left out of the table.
+    positive = secant > 0
+    near = np.sort(np.argsort(np.abs(middle))[:2])
+    if not positive[near].all():
+        raise MeasurementError("the DC transfer is not monotonic about zero")
+    low, high = near
+    while low > 0 and positive[low - 1]:
+        low -= 1
+    while high < len(secant) - 1 and positive[high + 1]:
+        high += 1
+    middle, secant = middle[low:high + 1], secant[low:high + 1]
+    ends = np.abs(output[[low, high + 1]])
+
     order = np.argsort(np.abs(middle))
     levels, gains = np.abs(middle)[order], secant[order]
     # the two segments next to zero straddle it symmetrically
     at_zero = float(np.mean(gains[:2]))
     inside = gains >= SWING_DROP * at_zero
-    swing = float(np.min(np.abs(output[[0, -1]]))) if inside.all() else float(levels[~inside][0])
+    swing = float(np.min(ends)) if inside.all() else float(min(np.min(ends), levels[~inside][0]))
     levels = np.concatenate([[0.0], levels])
     gains = np.concatenate([[at_zero], gains])
     return dict(gain=at_zero, gain_levels_v=[float(x) for x in levels], gains=[float(x) for x in gains],

@@ -124,3 +124,46 @@ def test_garbled_parameter_file_fails(tmp_path, garble):
     path.write_text(garbled)
     with pytest.raises(ParameterError):
         Parameters.load(path)
+
+
+def write_sweep(folder, gain, swing, turn_back=False):
+    """A servoed DC sweep of an OTA with a flat gain that clips at swing (V, differential)."""
+    from model import decks
+    target = np.linspace(-decks.SPAN, decks.SPAN, 15)
+    output = np.clip(target, -swing, swing)
+    difference = output / gain + np.where(np.abs(target) > swing, (target - output) / 50, 0)
+    if turn_back:
+        difference[-1] = -0.03
+    rows = ["v-sweep v(outp) v(outn) v(inp) v(inn)"]
+    for point, out, inside in zip(target, output, difference):
+        rows.append(f"{point:.8e} {0.9 + out / 2:.8e} {0.9 - out / 2:.8e} {0.6 + inside / 2:.8e} {0.6 - inside / 2:.8e}")
+    (folder / "gain.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_gain_table_and_swing_from_the_sweep(tmp_path):
+    from model import characterise
+    write_sweep(tmp_path, gain=5000, swing=1.1)
+    found = characterise.dc_gain(tmp_path)
+    assert found["gain"] == pytest.approx(5000, rel=1e-3)
+    assert found["swing_v"] == pytest.approx(1.1, abs=0.11)
+
+
+def test_segments_that_turn_back_past_the_swing_are_left_out(tmp_path):
+    from model import characterise
+    write_sweep(tmp_path, gain=5000, swing=1.3, turn_back=True)
+    found = characterise.dc_gain(tmp_path)
+    assert min(found["gains"]) > 0
+    assert found["swing_v"] <= 1.2 + 1e-9
+    assert found["gain"] == pytest.approx(5000, rel=1e-3)
+
+
+def test_a_transfer_that_turns_back_about_zero_fails(tmp_path):
+    from model import characterise
+    write_sweep(tmp_path, gain=5000, swing=1.1)
+    lines = (tmp_path / "gain.txt").read_text().splitlines()
+    middle = lines[9].split()
+    middle[3], middle[4] = middle[4], middle[3]
+    lines[9] = " ".join(middle)
+    (tmp_path / "gain.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(characterise.MeasurementError, match="not monotonic about zero"):
+        characterise.dc_gain(tmp_path)

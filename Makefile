@@ -52,10 +52,15 @@ setup:
 	/usr/bin/python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet numpy pytest gdstk
 
+# The sign-off runs four simulations at a time. With eight whole-circuit runs side by side each took
+# about 1.6 times its time alone (dc at tt, 20 minutes against about 12.4), and CI is held to its
+# core-minutes.
+JOBS ?= 4
+
 # the project's tests, then sign-off, then what is still open
 test: build
 	$(PYTHON) -m pytest -q tests
-	signoff run $(LAYOUT_CONFIG); layout=$$?; signoff run $(CONFIG); status=$$?; \
+	signoff run -j $(JOBS) $(LAYOUT_CONFIG); layout=$$?; signoff run -j $(JOBS) $(CONFIG); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; [ $$layout -eq 0 ] || exit $$layout; exit $$status
 
 pytest:

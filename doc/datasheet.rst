@@ -134,7 +134,7 @@ The table below maps the pad's overshoot to the first integrator's differential 
    :start-after: .. map-start
    :end-before: .. map-end
 
-The map comes from a small-signal network of the first integrator in its transfer phase (``analysis/overshoot.py``), for one half of the differential circuit. It holds Cs1 behind 500 ohm of switch resistance, the virtual ground's parasitic, Ci1 between the virtual ground and the output, the output's load (Cs2 of the second integrator, the CMFB capacitors, the buffer's gate and wiring) and the buffer as a gain and one pole onto the 10 pF pad. The OTA is a voltage amplifier with a dominant pole and a second pole behind an output resistance. A Miller-compensated OTA behaves so above its dominant pole, and a transconductance model overstated the feedthrough through Ci1 and read about twice the overshoot.
+The map comes from a small-signal network of the first integrator in its transfer phase (``analysis/overshoot.py``), for one half of the differential circuit. It holds Cs1 behind the on-resistance of its two switches (the DAC switch at vcm and the top-plate switch at vcmi, 820, 2240 and 565 ohm in series at tt, ss_cold and ff_hot from DC runs of the lvt transmission gate on 2026-12-26), the virtual ground's parasitic, Ci1 between the virtual ground and the output, the output's load (Cs2 of the second integrator, the CMFB capacitors, the buffer's gate and wiring) and the buffer as a gain and one pole onto the 10 pF pad. The OTA is a voltage amplifier with a dominant pole and a second pole behind an output resistance. A Miller-compensated OTA behaves so above its dominant pole, and a transconductance model overstated the feedthrough through Ci1 and read about twice the overshoot.
 
 At each corner the network takes its capacitors and feedback factor from the model bench's block runs and the buffer's gain and pole from a fit to the testmode step's y1 and pad waveforms. Its OTA's unity-gain frequency and second pole are set so that the network's loop gain, taken by double injection at the OTA's output as in stb1, crosses where stb1's does with the same phase margin. The output resistance, which no small-signal run gives apart, is set so that the network's pad shows the testmode run's overshoot. The map then varies the unity-gain frequency as a change of the Miller capacitors would, and reads off the phase margin and the pad's overshoot together. The network's own overshoot at y1 is a check on the buffer's part, as it is not fitted.
 
@@ -152,25 +152,25 @@ At each corner the network takes its capacitors and feedback factor from the mod
      - 14.57
      - 61.2
      - 0.851, 111
-     - 910
-     - 8.69
+     - 971
+     - 8.68
      - 8.73
    * - ff_hot
      - 17.14
      - 60.6
      - 0.833, 122
-     - 1220
-     - 11.56
+     - 1230
+     - 11.55
      - 11.57
    * - ss_cold
      - 12.53
      - 62.0
      - 0.847, 108
      - none
-     - at least 6.7
+     - at least 4.9
      - 2.12
 
-At ss_cold no output resistance brings the network's pad overshoot below 6.6% at the 62 degree margin of stb1, while the testmode run shows 2.0%, so no map is given there. In that run the output crosses its final value about 34 ns after Cs1's plate switches, against 21 ns at tt, although stb1's crossover is only 14% lower there. A current limit at the model bench's slew rate (17.7 V/us at ss_cold) lowered the network's overshoot by less than half a percent, so the network lacks something else that we have not identified.
+At ss_cold no output resistance brings the network's pad overshoot below 4.8% at the 62 degree margin of stb1, while the testmode run shows 2.0%, so no map is given there. In that run the output crosses its final value about 34 ns after Cs1's plate switches, against 21 ns at tt, although stb1's crossover is only 14% lower there. The switches' 2240 ohm explain that delay (33.0 ns in the network, 21.8 ns at tt) but not the small overshoot, which was 6.6% with 500 ohm. Plate capacitances from an AC run at ss_cold (96 fF at the bottom plate, 32 fF at the top) changed it by 0.01%, a pole-zero doublet in the OTA raised it, and a current limit at the model bench's slew rate (17.7 V/us at ss_cold) lowered it by less than half a percent. The network still lacks something that we have not identified.
 
 The map was checked against transients at known margins. Copies of the design with both Miller capacitors of OTA1 scaled were run on the schematic at tt with ``signoff sim signoff/modulator.toml stb1 --corner tt --schematic`` and the same for testmode, on 2026-12-26. The network was fitted to the design's own stb1 and testmode runs on the schematic and read at each copy's pad overshoot. The plain two-pole relation between overshoot and phase margin is shown for comparison.
 
@@ -189,16 +189,16 @@ The map was checked against transients at known margins. Copies of the design wi
      - 51.4
      - 22.9
      - 20.88
-     - 52.6
-     - +1.1
+     - 52.0
+     - +0.6
      - 47.3
      - -4.1
    * - 1.61
      - 58.0
      - 18.4
      - 13.02
-     - 58.5
-     - +0.4
+     - 58.3
+     - +0.3
      - 55.3
      - -2.8
    * - 2.01 (design)
@@ -213,12 +213,12 @@ The map was checked against transients at known margins. Copies of the design wi
      - 70.4
      - 10.6
      - 0.87
-     - 70.0
-     - -0.4
+     - 70.3
+     - -0.1
      - 71.2
      - +0.8
 
-The map reads the margin within 1.1 degrees over this range, and the two-pole relation reads it up to 4 degrees low. A network whose output resistance was set from stb1's phase at four times the crossover (503 ohm) instead of the testmode run read the same copies 0.3 to 3.8 degrees low. The Cc = 3.01 pF copy's bench figure is 3.98%, which is the kick of a later ph2 rather than the step.
+The map reads the margin within 0.6 degrees over this range (with 820 ohm of switch resistance at tt), and the two-pole relation reads it up to 4 degrees low. A network whose output resistance was set from stb1's phase at four times the crossover (503 ohm) instead of the testmode run read the same copies 0.3 to 3.8 degrees low. The Cc = 3.01 pF copy's bench figure is 3.98%, which is the kick of a later ph2 rather than the step.
 
 Results
 -------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and its locked limits. A second reading added cases 12 to 15. Cases 16 to 25 came from a review of the first whole circuit, read from its netlists, benches and waveforms. Case 26 came from checking the spectrum measurement against white noise of known level, and case 27 from the first whole-circuit runs with the controller's logic in them. Each row gives the failing case, its severity, the fix now in the design (or why there is none yet) and the test or run that covers it. "Not built yet" means the part is on ``signoff/pending`` and the rule is written into that part's description there.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and its locked limits. A second reading added cases 12 to 15. Cases 16 to 25 came from a review of the first whole circuit, read from its netlists, benches and waveforms. Case 26 came from checking the spectrum measurement against white noise of known level, case 27 from the first whole-circuit runs with the controller's logic in them, and case 28 from the CI runs that followed. Each row gives the failing case, its severity, the fix now in the design (or why there is none yet) and the test or run that covers it. "Not built yet" means the part is on ``signoff/pending`` and the rule is written into that part's description there.
 
 .. list-table::
    :header-rows: 1
@@ -145,5 +145,10 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - 27
      - The controller in kit cells would add 500 to 700 MOSFETs clocked every period to each whole-circuit bench, which alone would push the sine past its time-out.
      - serious
-     - The RTL runs in Icarus through ngspice's d_cosim inside the modulator's netlist, with a kit buffer on each of its four outputs, so its logic costs events and no transistor steps. The routed netlist is simulated in Icarus by the rtl bench instead.
+     - The RTL runs through ngspice's d_cosim, built by Verilator, inside the modulator's netlist, with a kit buffer on each of its four outputs, so its logic costs events and no transistor steps. The routed netlist is simulated in Icarus by the rtl bench instead.
      - testmode (frame from the tm pins, with a reset and a code change in the middle of a frame), and the cost of CI in the README
+   * - 28
+     - The sine cannot finish inside CI. On the machine that CI now runs on, a whole-circuit period at tt costs 1.8 s of one core, 2.2 times the earlier figure for the same deck, so the sine's 4233 periods need about 130 minutes against its 110-minute time-out, and two CI runs ended with it unfinished.
+     - serious
+     - Magic's extraction gave OTA1 every finger as an instance of its own. The simulated netlist now carries each device's fingers as one instance with m and mult, with every wire capacitance kept, which takes a period to 0.78 of its cost with the same figures in stb1. The sine still needs about 100 minutes alone, so it runs outside CI (``make sine``) and ``function_tt`` is on ``signoff/pending``.
+     - ``make sine``; the agreement of stb1's figures on both netlists (README, Layout); tests/test_merge_fingers.py

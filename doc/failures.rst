@@ -121,9 +121,22 @@ Behavioural model
 Test-mode controller
 --------------------
 
-**Sine past its time-out in CI.** With the agreement bench in CI, its three whole-circuit records ran beside the dc runs and the sine, and every one of them took about twice its time alone (dc at tt, 25 minutes against 10.2). The sine at tt ran past its 95-minute time-out and CI used 386.7 core-minutes (run 6 of 3919e3e). The agreement bench runs outside CI instead (``make agreement``).
-
 **Two clock edges for one.** The first testmode run with the controller in d_cosim started the frame a period early and held int1_rst for seven periods instead of eight (tt, extracted core). Its input bridge had thresholds at 0.45 and 0.55 of the supply, and between them it passes an unknown. Verilog takes 0 to x and then x to 1 as two rising edges, so whenever the solver put a time point inside that 0.2 ns band the controller counted a clock twice. A bare d_cosim deck with steps of 0.02 ns reproduced it (the frame began two periods early and lasted four), and with one threshold at half the supply it keeps the RTL's timing at any step. The bridge now has that one threshold.
+
+Cost of CI
+----------
+
+**Sine past its time-out in CI.** With the agreement bench in CI, its three whole-circuit records ran beside the dc runs and the sine, and every one of them took about twice its time alone (dc at tt, 25 minutes against 10.2). The sine at tt ran past its 95-minute time-out and CI used 386.7 core-minutes (run 6 of 3919e3e). The agreement bench was moved out of CI (``make agreement``), and the sine was given 110 minutes. In run 7 (e8476ca) every other bench was done 34 minutes in, but the sine had used 61 minutes of one core at 65 minutes and was still running, and the landing run of 38f51ab ended after 117 minutes with the sine past its 110.
+
+**A whole-circuit period costs twice what it did.** A copy of the sine deck cut to 521 periods took 957 s at tt on the extracted core (2026-12-26, with up to five runs on the machine), 1.8 s a period, where the same copy had taken 440 s before the controller (see The dc bench ran its transient twice). Without the controller's d_cosim it took 894 s, and without the bit guard 924 s, so neither explains the difference. One offset sample took 57 s against 26 s before, with the same deck and netlist, so the machine itself now runs these decks about 2.2 times slower, and the sine's 4233 periods need about 130 minutes of one core. Of the 122 accepted time points of a period (a 40-period copy, merged netlist), 69 fall in the 36 ns after clk falls, where the strobe and latch guards hold the comparator's decision in short steps, 29 in the 36 ns after clk rises, and about 24 in the quiet rest of the period, where the largest step (period/20) sets them. About a quarter of the points tried are rejected. Two changes followed, and the sine now runs outside CI (``make sine``) with its row on ``signoff/pending``.
+
+1. The extracted OTA1 had every finger as its own instance (191, against 59 in the schematic), and device evaluation is about 70% of the time. ``make extract`` merges the fingers of each device into one instance with m and mult, which keeps the circuit, and the 521-period copy took 743 s, 0.78 of its time. stb1 at tt reads the same figures to the digits printed.
+2. With the merged netlist the planted fault ``ota1_pair_one_unit`` stopped the model bench at tt instead of failing its row: the servoed DC sweep of the faulted OTA1 ended with the output at +1.4 V and the input 29 mV the other way, and the model refused a transfer that is not monotonic. Segments that turn back past the swing are now left out of the gain table, and only a transfer that turns back next to zero is refused. The fault then reads 78.9 dB at tt and 78.5 dB at ff_hot (model, scratch copy of the project).
+
+**CI over its 150 core-minutes.** Each attempt below is a clean-clone run of ``.ci/run``.
+
+1. The agreement bench out of CI (run 7 of e8476ca): not measured, because the run did not finish.
+2. OTA1's fingers merged, the sine out of CI and the offset bench on Gear integration with device bypass (run 8 of 3c3672d, the sine running beside it on one core): RUN8.
 
 Layout
 ------

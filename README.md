@@ -45,13 +45,13 @@ The results come from CI run 6 (`make test`, which runs `signoff run` on both co
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| sndr | lowest SNDR of four tones at -6 dBFS, 65536 samples (dB) | ≥ 80 | 81.6 | 81.7 | 80.3 | model | model, extracted OTA1 and CMFB |
-| dynamic_range (stretch) | noise floor at -60 to -40 dBFS below full scale (dB) | ≥ 90 | 86.9 | 87.2 | 87.3 | model | model, extracted OTA1 and CMFB |
+| sndr | lowest SNDR of four tones at -6 dBFS, 65536 samples (dB) | ≥ 80 | 81.4 | 82.1 | 80.3 | model | model, extracted OTA1 and CMFB |
+| dynamic_range (stretch) | noise floor at -60 to -40 dBFS below full scale (dB) | ≥ 90 | 86.9 | 87.1 | 87.0 | model | model, extracted OTA1 and CMFB |
 | model_agreement (pending, outside CI) | bit density at 0.25 FS, model against transistors, 512 periods | ≤ 0.01 | 0.0039 | 0.0039 | 0.0020 | agreement, CI run 6 | model and extracted core |
 | function_tt | SNDR at -6 dBFS, 4096 samples (dB) | ≥ 76 | 82.8 (run 5, before the controller) | – | – | sine | extracted |
-| function | bit density at 0.25 FS | 0.615 to 0.635 | 0.623 | 0.623 | 0.623 | dc | extracted |
+| function | bit density at 0.25 FS | 0.615 to 0.635 | 0.623 | 0.623 | 0.625 | dc | extracted |
 | power | total power (mW) | ≤ 1.0 | 0.729 | (0.472) | (1.089) | dc | extracted |
-| offset | input offset, mean ± 3 sigma of 30 samples (mV) | ±12 | -4.71 to +4.50 | – | – | offset1 | extracted |
+| offset | input offset, mean ± 3 sigma of 30 samples (mV) | ±12 | -3.75 to +4.78 | – | – | offset1 | extracted |
 | phase_margin_dm | first integrator, differential (deg) | ≥ 55 | 61.2 | 62.0 | 60.6 | stb1 | extracted |
 | phase_margin_cm | first integrator, common mode (deg) | ≥ 55 | 78.0 | 74.1 | 78.0 | stb1 | extracted |
 | gain_margin_dm | first integrator, differential (dB) | ≥ 10 | 17.4 | 16.5 | 16.3 | stb1 | extracted |
@@ -60,12 +60,12 @@ The results come from CI run 6 (`make test`, which runs `signoff run` on both co
 | stb1_output_cm | clocked outputs against vcm (mV) | ±10 | -1.35 | -0.23 | -4.13 | stb1 | extracted |
 | stb1_cmc_margin | cmc device's least of saturation and overdrive margin (mV) | ≥ 0 | 182 | 136 | 223 | stb1 | extracted |
 | stb1_frozen_convergence | frozen against clocked common modes (mV) | ≤ 2 | 0.54 | 0.81 | 0.30 | stb1 | extracted |
-| settling | 0.05% of the clocked step (ns) | ≤ 200 | 81.9 | 100.4 | 70.4 | settle1 | extracted |
+| settling | 0.05% of the clocked step (ns) | ≤ 200 | 81.8 | 100.4 | 70.4 | settle1 | extracted |
 | settle1_step | step against a1 (u - v) (%) | ±1 | -0.10 | +0.07 | -0.30 | settle1 | extracted |
 | reset_y1 | first integrator at the end of reset (mV) | ≤ 10 | 0.31 | 0.33 | 0.31 | settle1 | extracted |
 | test_overshoot (stretch) | pad overshoot of the test step (%) | ≤ 12 | 7.51 | 2.52 | 10.2 | testmode | extracted |
 | testmode_step | test step at the integrator (mV) | 90 to 110 | 99.97 | 100.15 | 99.78 | testmode | extracted |
-| testmode_input_common_mode | virtual grounds against vcmi in the step (mV) | ±10 | 0.64 | 1.93 | 0.56 | testmode | extracted |
+| testmode_input_common_mode | virtual grounds against vcmi in the step (mV) | ±10 | 0.64 | 1.91 | 0.56 | testmode | extracted |
 | control_retiming | retimed edges inside a phase they gate | 0 | 0 | 0 | 0 | testmode | extracted |
 | dac_levels | periods with a DAC level other than the bit, of 235 checked | 0 | 0 | 0 | 0 | loop | extracted |
 | loop_transfers | periods more than 20 mV off the difference equations | 0 | 0 | 0 | 0 | loop | extracted |
@@ -136,15 +136,15 @@ The `model` bench (a command bench, `python3 -m model.bench model`) makes every 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db, lowest of four tones (dB) | 81.6 | 81.7 | 80.3 |
-| SNDR of the tones in bins 13, 67, 131 and 211 (dB) | 82.4, 81.6, 81.7, 82.3 | 83.4, 81.7, 82.5, 83.2 | 81.6, 80.3, 80.9, 81.6 |
-| dr_db, stretch (dB) | 86.9 | 87.2 | 87.3 |
+| sndr_db, lowest of four tones (dB) | 81.4 | 82.1 | 80.3 |
+| SNDR of the tones in bins 13, 67, 131 and 211 (dB) | 82.3, 81.4, 81.6, 82.0 | 83.2, 82.1, 82.6, 83.0 | 81.9, 80.3, 80.9, 81.5 |
+| dr_db, stretch (dB) | 86.9 | 87.1 | 87.0 |
 | OTA1 loop crossover (MHz) / phase margin (deg) | 14.6 / 61.2 | | |
 | OTA1 slew rate (V/us) | 28.5 | | |
 
-These come from `signoff sim signoff/modulator.toml model --corner C` on 2026-12-26 (OTA1 and CMFB extracted, the rest schematic, model). Without its error terms the model gives the ideal loop's bits exactly, and over the four tones at tt the error terms take the ideal 84.2 to 85.3 dB down to 81.6 to 82.4 dB. Almost all of that is the OTA noise estimate (81.5 to 82.3 dB with it alone, from the same parameters run by hand), in which 150 uV rms of folded thermal noise a sample sits beside 6.3 uV of flicker in the band. The dynamic range stretch row is missed by about 3 dB, as the plan expected without a chopped first integrator.
+These come from the model bench in CI run 8 (commit 3c3672d, 2026-12-26, OTA1 and CMFB extracted with their fingers merged, the rest schematic, model). Without its error terms the model gives the ideal loop's bits exactly, and over the four tones at tt the error terms take the ideal 84.2 to 85.3 dB down to 81.4 to 82.3 dB. In an earlier run with the unmerged extraction almost all of that was the OTA noise estimate (81.5 to 82.3 dB with it alone, from that run's parameters run by hand), in which 150 uV rms of folded thermal noise a sample sits beside 6.3 uV of flicker in the band. The dynamic range stretch row is missed by about 3 dB, as the plan expected without a chopped first integrator.
 
-The planted fault `tests/faults/ota1_pair_one_unit.patch` leaves OTA1's input pair one unit a side instead of seven, in the schematic and the layout alike. The model's SNDR then reads 79.2 dB at tt and 78.4 dB at ff_hot, and the sndr row refuses it.
+The planted fault `tests/faults/ota1_pair_one_unit.patch` leaves OTA1's input pair one unit a side instead of seven, in the schematic and the layout alike. The model's SNDR then reads 78.9 dB at tt and 78.5 dB at ff_hot (`signoff sim` on a patched copy with its extraction merged, 2026-12-26), and the sndr row refuses it.
 
 ### Test-mode controller
 
@@ -202,6 +202,8 @@ The figures come from `signoff run signoff/ota1.toml`. The schematic reads 76.4,
 | settling to 0.05% (ns) | 75.0 | 81.9 | settle1 |
 | pad overshoot of the test step (%) | 7.60 | 8.45 | testmode |
 
+`make extract` takes Magic's extraction of both cells (`signoff extract signoff/ota1.toml ota1 cmfb`) and writes it again with the fingers of each device as one instance with m and mult (`layout/merge_fingers.py`). Every wire capacitance stays, and each finger's drain and source areas are averaged on the instance's own orientation, so the netlist is the same circuit. The kit's models scale mismatch with mult, so a merged device draws the mismatch of its whole area. Magic gives OTA1 191 instances and the merged netlist 61, a whole-circuit period costs about a fifth less (a 521-period copy of the sine deck at tt took 743 s against 957 s), and stb1 at tt reads the same margins, crossover and common modes to the digits printed (61.21 degrees, 17.35 dB, 14.57 MHz, 0.98 mV). The configuration names the merged netlists as the cells' `extracted`, which signoff matches against the schematic and against the capacitance that Magic finds.
+
 The extracted OTA1 carries 2.1 pF of wiring capacitance, most of it on the supplies. Of the signal nodes, gnp and gnn carry about 130 fF each, 85 fF of it between the plates of their Miller capacitor beside its 2 pF, and the top-source drains topp and topn about 110 fF each.
 
 ### Cost of a period
@@ -222,24 +224,26 @@ The dc times above are of two transients each: ngspice in batch mode ran the dc 
 
 The SNDR figures differ by 2.7 dB, about the scatter of one 4096-sample record of this tone (design review, case 4), so the loop bench judges the settings instead. With the guards its state errors are no larger than before at every corner, with no lost transfer, no DAC mismatch and no decision against y2 beyond 1.1 mV.
 
-Halving the cost needs looser settings still, and those lose comparator decisions at tt or let the bit latch flip between strobes at ss_cold (Design failures, Simulator settings). The 30 fF on the clock generator's latches costs nothing measurable (190 s for the tt loop without them). The sine bench's time-out is 110 minutes. On the extracted core its run at tt took about 62 minutes in a loaded CI run before the controller, the controller's d_cosim adds about 9%, and CI run 6 showed that seven whole-circuit records side by side slow each about twice. CI starts the sine about 4 minutes in and runs the planted faults, about 4 minutes, after it, so 110 minutes is the most that still ends inside CI's 120.
+Halving the cost needs looser settings still, and those lose comparator decisions at tt or let the bit latch flip between strobes at ss_cold (Design failures, Simulator settings). The 30 fF on the clock generator's latches costs nothing measurable (190 s for the tt loop without them).
+
+The times above were taken on an earlier machine. On the machine that runs CI now, a 521-period copy of the sine deck at tt on the extracted core took 957 s, 1.8 s a period, against 440 s for the same copy before (2026-12-26, with up to five runs on the machine). The controller's d_cosim accounts for 7% of that (894 s without it) and the bit guard for 3.5% (924 s without it). Merging the fingers of the extracted devices (see Layout) brought the copy to 743 s. The sine's 4233 periods still need about 100 minutes of one core, so the sine runs outside CI (`make sine`), and its row is on `signoff/pending`.
 
 ### Cost of CI
 
 Before the model and the controller, a clean-clone CI run (`.ci/run` with an empty HOME, 2026-12-26) took 59.9 minutes on 8 cores and 128.6 core-minutes (user time of `.ci/run`), with the sine at tt as its critical path at about an hour of one core on the extracted core.
 
-The first clean-clone run with the model, the controller in the whole-circuit benches and the agreement bench (run 6, commit 3919e3e, 2026-12-26) took 103.7 minutes and 386.7 core-minutes, with the 16384-sample spectrum running beside it. Every row but one was measured and met, and all three planted faults were caught. The sine ran past its 95-minute time-out. Seven whole-circuit records (the sine, dc and agreement at three corners) ran side by side for the first 50 minutes, and each took about twice its time alone: dc at tt took 25 minutes against 10.2 in the run before. Alone, the controller's d_cosim adds about 9% to a whole-circuit period (129 s against 119 s for the first 73 periods of the sine deck at tt, extracted core, with and without it).
+The first clean-clone run with the model, the controller in the whole-circuit benches and the agreement bench (run 6, commit 3919e3e) took 103.7 minutes and 386.7 core-minutes, with the 16384-sample spectrum running beside it, and its sine ran past its 95-minute time-out. With the agreement bench out of CI, run 7 (e8476ca) had every other bench done 34 minutes in, but its sine was still running at 65 minutes, and the landing run of 38f51ab ended after 117 minutes with the sine past its 110.
 
-The agreement bench now runs outside CI (`make agreement`), and its row is on `signoff/pending` with the figures of run 6. The remaining additions are the model bench at three corners (about three minutes each), its planted fault, the controller's rtl and flow benches (about two minutes each), its fault, and a testmode frame of 58 periods instead of 37. The figures of the run that checks this commit are below.
+Run 8 (commit 3c3672d, 2026-12-26) has the sine and the agreement outside CI, the extraction's fingers merged and the offset bench on Gear integration. It took 30.5 minutes and 168.4 core-minutes, with the sine running beside it on one core, and ended SIGNOFF OPEN with only the two rows that run outside CI open and all three planted faults caught. Its eight runs side by side took about 1.6 times their time alone (dc, 20 minutes a corner), so CI now runs four simulations at a time (`JOBS` in the Makefile). RUN9
 
 ## Using it
 
-The project needs the `signoff` command (the project's sign-off, installed on this machine), ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with numpy, pytest and gdstk (from PyPI), KLayout's Python module for the layout pictures, and matplotlib (from PyPI) for the datasheet's plots only. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on `signoff/pending`.
+The project needs the `signoff` command (the project's sign-off, installed on this machine), ngspice 45 with d_cosim and Verilator (the controller's RTL in the whole-circuit benches), Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with numpy, pytest and gdstk (from PyPI), KLayout's Python module for the layout pictures, and matplotlib (from PyPI) for the datasheet's plots only. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on `signoff/pending`.
 
     make setup && PATH=$PWD/build/venv/bin:$PATH make main    # the whole modulator on transistors at tt (dc and sine)
     make setup && PATH=$PWD/build/venv/bin:$PATH make test    # tests, then signoff run, then the open list
 
-`make test` is the test command that `.ci/run` runs. Four targets run what CI leaves out: `make sine-corners` (the sine at ss_cold and ff_hot), `make offset-corners` (the 30 offset samples at ss_cold and ff_hot), `make crossings` (each block's shortest bench at the crossings, which also types out the corners document's table) and `make spectrum-16k` (a 16384-sample transistor spectrum at tt on the schematic). `make controller` runs the stock flow and the controller's testbench by hand, and `make datasheet` regenerates the datasheet's tables and plots from a sign-off run. One bench at one corner runs with `signoff sim signoff/modulator.toml BENCH --corner tt`.
+`make test` is the test command that `.ci/run` runs. Six targets run what CI leaves out: `make sine` (the 4096-sample sine at tt on the extracted core, about 100 minutes of one core), `make agreement` (the model against the whole circuit at every corner), `make sine-corners` (the sine at ss_cold and ff_hot), `make offset-corners` (the 30 offset samples at ss_cold and ff_hot), `make crossings` (each block's shortest bench at the crossings, which also types out the corners document's table) and `make spectrum-16k` (a 16384-sample transistor spectrum at tt on the schematic). `make controller` runs the stock flow and the controller's testbench by hand, and `make datasheet` regenerates the datasheet's tables and plots from a sign-off run. One bench at one corner runs with `signoff sim signoff/modulator.toml BENCH --corner tt`.
 
 ## Layout of the repository
 
@@ -250,9 +254,9 @@ The project needs the `signoff` command (the project's sign-off, installed on th
 | analysis/ | measurement code behind the benches' figures |
 | model/ | the behavioural model, its characterisation decks and its command benches |
 | rtl/, tb/, flow/ | the test-mode controller, its testbench and the script for the stock OpenROAD flow |
-| sweeps/ | configurations of runs kept out of CI (crossings, the 16384-sample spectrum) |
+| sweeps/ | configurations of runs kept out of CI (the sine, the agreement, the crossings and the 16384-sample spectrum) |
 | sizing/ | gm/ID and gate-delay tables and the scripts that generate them |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | tests of the measurement code and the model, the planted faults (faults/) |
-| layout/ | the gdstk script that draws OTA1 and the CMFB, and the script that renders their pictures |
+| layout/ | the gdstk script that draws OTA1 and the CMFB, the script that merges the fingers of their extraction, and the script that renders their pictures |
 | doc/ | datasheet with its generator and plots, design review, design-failure notes and the layout pictures |

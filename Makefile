@@ -88,15 +88,16 @@ controller:
 	$(PYTHON) flow/run.py
 	$(PYTHON) tb/run.py --netlist build/flow/controller.v
 
-# datasheet tables and plots from the last sign-off run and the 16384-sample spectrum;
+# datasheet tables and plots from the last sign-off run, make sine and make agreement;
 # matplotlib serves the plots only, so it is installed here and not by setup
 RUN := build/signoff/modulator/spec
 DATE ?= $(shell date +%F)
 datasheet:
 	$(VENV)/bin/pip install --quiet matplotlib
-	$(VENV)/bin/python doc/datasheet.py --values $(RUN)/values.csv --label "sign-off run of $(DATE)" --date $(DATE) \
+	$(VENV)/bin/python doc/datasheet.py --values $(RUN)/values.csv build/sine_tt/spec/values.csv \
+		build/agreement_*/spec/values.csv --label "sign-off run of $(DATE)" --date $(DATE) \
 		--parameters $(RUN)/model/tt/parameters.json --stb1 $(RUN)/stb1/tt --testmode $(RUN)/testmode/tt \
-		--bits build/spectrum16k/spec/sine16k/tt/bits.txt --bits-label "sine16k at tt, schematic"
+		--bits build/sine_tt/spec/sine/tt/bits.txt --deck bench/sine.sp --bits-label "sine at tt, extracted core"
 
 # runs kept out of CI and recorded in the README and the corners document
 sine-corners: build
@@ -115,7 +116,7 @@ agreement: build
 	signoff sim sweeps/agreement.toml agreement --corner $$corner --out build/agreement_$$corner \
 	> build/agreement_$$corner.log 2>&1 & done; wait; tail -n 3 build/agreement_*.log
 
-# 16384-sample transistor spectrum at tt, schematic, about three hours of one core
+# 16384-sample transistor spectrum at tt, schematic, about 6.5 hours of one core
 spectrum-16k: build
 	signoff sim sweeps/spectrum16k.toml sine16k --corner tt --out build/spectrum16k > build/spectrum16k.log 2>&1; \
 	status=$$?; tail -n 3 build/spectrum16k.log; exit $$status

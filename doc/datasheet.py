@@ -35,6 +35,15 @@ PERFORMANCE = ("sndr", "dynamic_range", "function_tt", "function", "model_agreem
                "comparator_decision")
 
 
+# What each bench simulates. signoff's values.csv says "schematic" for every bench that holds a
+# block without layout, which in this design is every bench.
+SOURCES = {"stb1": "extracted core", "settle1": "extracted core", "offset1": "extracted core",
+           "dc": "extracted core", "sine": "extracted core", "loop": "extracted core", "testmode": "extracted core",
+           "noise1": "extracted core", "agreement": "model and extracted core", "model": "model",
+           "stb2": "extracted CMFB", "startup": "schematic", "comparator": "schematic",
+           "rtl": "RTL and routed netlist", "flow": "routed netlist"}
+
+
 def spec_rows(path):
     """[[spec]] rows of a configuration and the files it includes, in the order they are read."""
     data = tomllib.loads(Path(path).read_text())
@@ -65,6 +74,22 @@ def read_values(paths):
             found.setdefault(line["row"], {})[line["where"]] = (value, line["unit"], line["netlist"])
     if not found:
         raise MeasurementError("the values files hold no rows")
+    return found
+
+
+def read_printed(entries, found):
+    """Add rows that a bench printed in a run kept out of sign-off, from ROW=CORNER=LOG entries."""
+    rows = {row["name"]: row for row in spec_rows(CONFIG)}
+    for entry in entries:
+        parts = entry.split("=", 2)
+        if len(parts) != 3 or parts[0] not in rows or parts[1] not in CORNERS:
+            raise MeasurementError(f"--printed {entry}: give ROW=CORNER=LOG with a row of the configuration")
+        name, corner, log = parts
+        figure = rows[name]["figure"].split(".", 1)[1]
+        printed = deck.log_values(log)
+        if figure not in printed:
+            raise MeasurementError(f"{log} prints no {figure}")
+        found.setdefault(name, {})[corner] = (printed[figure], rows[name].get("unit", ""), "schematic")
     return found
 
 
@@ -121,9 +146,7 @@ def results_table(values, names):
         low = number(min(numbers)) if judged > 1 else "–"
         high = number(max(numbers)) if judged > 1 else "–"
         unit = row.get("unit", "") or "–"
-        source = ", ".join(sorted(netlists)) if netlists else "not run"
-        if netlists and row["figure"].startswith("model."):
-            source = "model"
+        source = SOURCES.get(row["figure"].split(".")[0], ", ".join(sorted(netlists))) if netlists else "not run"
         rows.append([f"``{name}``", row.get("about", ""), unit, limit_text(row), *cells, low, high, source])
     header = ["Row", "Figure", "Unit", "Limit", "tt (typ)", "ss_cold", "ff_hot", "Min", "Max", "Source"]
     return list_table(header, rows, widths=[14, 30, 6, 8, 8, 8, 8, 6, 6, 8])
@@ -279,6 +302,8 @@ def plot_step(folder, title, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", nargs="+", required=True, help="values.csv of a signoff run or sim")
+    parser.add_argument("--printed", nargs="*", default=[], metavar="ROW=CORNER=LOG",
+                        help="a row's figure as its bench printed it in a run outside sign-off (make sine, make agreement)")
     parser.add_argument("--parameters", required=True, help="the model's parameters.json at tt")
     bits = parser.add_mutually_exclusive_group(required=True)
     bits.add_argument("--bits", help="bits.txt of a sine run, with --deck")
@@ -296,7 +321,9 @@ def main(argv=None):
     options = parser.parse_args(argv)
     out = Path(options.out)
     try:
-        write_results(out, options.values, read_values(options.values), options.label, options.map_csv)
+        values = read_printed(options.printed, read_values(options.values))
+        logs = [entry.split("=", 2)[2] for entry in options.printed]
+        write_results(out, options.values + logs, values, options.label, options.map_csv)
         plot_sndr(options.parameters, out / "datasheet_sndr.png")
         if options.bits:
             found, tone = bits_from_run(options.bits, options.deck, SUPPLY_TT)

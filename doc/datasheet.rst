@@ -223,7 +223,7 @@ The map reads the margin within 0.6 degrees over this range (with 820 ohm of swi
 Results
 -------
 
-The figures below come from the sign-off run named above each table. In those runs OTA1 and the CMFB are simulated from their extracted layouts (capacitance only) and every other block from its schematic. The model's rows come from the behavioural model, whose parameters are measured at each corner on the same netlists. A dash means the row is judged at tt only, Min and Max are taken over the three corners, and a stretch row gates nothing.
+The figures below come from the runs named above each table. In those runs OTA1 and the CMFB are simulated from their extracted layouts (capacitance only, with each device's fingers merged into one instance) and every other block from its schematic. The model's rows come from the behavioural model, whose parameters are measured at each corner on the same netlists. A dash means the row is judged at tt only, Min and Max are taken over the three corners, and a stretch row gates nothing.
 
 .. include:: datasheet_results.rst
    :start-after: .. performance-start
@@ -231,19 +231,19 @@ The figures below come from the sign-off run named above each table. In those ru
 
 .. figure:: datasheet_sndr.png
 
-   SNDR against input amplitude from the behavioural model at tt, with the parameters of ``signoff sim signoff/modulator.toml model --corner tt`` (2026-12-26, OTA1 and CMFB extracted, the other blocks schematic). The loop overloads above about -4 dBFS.
+   SNDR against input amplitude from the behavioural model at tt, with the parameters of the model bench in CI run 9 (2026-12-26, OTA1 and CMFB extracted, the other blocks schematic). The loop overloads above about -4 dBFS.
 
 .. figure:: datasheet_spectrum.png
 
-   Spectrum of the bitstream at -6 dBFS. The plot's title names its source. The 16384-sample transistor run is ``make spectrum-16k`` (sine16k at tt, schematic), and until it is plotted here the model at tt stands in with the same tone, bin 21 of 16384.
+   Spectrum of the bitstream at -6 dBFS from the 4096-sample transistor sine at tt (``make sine``, extracted core, 2026-12-26). The plot's title names its source. The 16384-sample transistor run (``make spectrum-16k``) needs about 6.5 hours of one core and has not been run to its end.
 
 .. figure:: datasheet_loop_gain.png
 
-   Loop gain T of the first integrator in its transfer phase by Middlebrook's double injection, from ``signoff sim signoff/modulator.toml stb1 --corner tt`` (2026-12-26, OTA1 and CMFB extracted).
+   Loop gain T of the first integrator in its transfer phase by Middlebrook's double injection, from stb1 at tt in CI run 9 (2026-12-26, OTA1 and CMFB extracted).
 
 .. figure:: datasheet_step.png
 
-   The test-mode step at y1 and at the pads, from ``signoff sim signoff/modulator.toml testmode --corner tt`` (2026-12-26, OTA1 and CMFB extracted), with Vt = 0.2 V.
+   The test-mode step at y1 and at the pads, from testmode at tt in CI run 9 (2026-12-26, OTA1 and CMFB extracted), with Vt = 0.2 V.
 
 The remaining rows are the benches' own checks of their operating points and of the circuit's internal timing.
 
@@ -269,13 +269,14 @@ OTA1 and its CMFB are drawn by ``layout/ota1.py`` with every device size in a ta
 Regenerating the tables and plots
 ---------------------------------
 
-``doc/datasheet.py`` writes ``datasheet_results.rst`` and the four plots from the files on its command line. After a sign-off run and the 16384-sample spectrum, from the project's root:
+``doc/datasheet.py`` writes ``datasheet_results.rst`` and the four plots from the files on its command line. After a sign-off run, ``make sine`` and ``make agreement``, from the project's root:
 
 .. code-block:: sh
 
    python3 doc/datasheet.py --values build/signoff/modulator/spec/values.csv \
+       build/sine_tt/spec/values.csv build/agreement_*/spec/values.csv \
        --label "sign-off run of DATE" --date DATE \
-       --parameters PARAMETERS_JSON --bits build/spectrum16k/spec/sine16k/tt/bits.txt \
-       --stb1 STB1_RUN --testmode TESTMODE_RUN
+       --parameters PARAMETERS_JSON --bits build/sine_tt/spec/sine/tt/bits.txt --deck bench/sine.sp \
+       --bits-label "sine at tt, extracted core" --stb1 STB1_RUN --testmode TESTMODE_RUN
 
 PARAMETERS_JSON is the model's parameter file at tt, and STB1_RUN and TESTMODE_RUN are the run folders of stb1 and testmode at tt, each from ``signoff sim ... --out DIR`` (the files lie under DIR/spec/BENCH/tt). With ``--model-spectrum`` in place of ``--bits`` the model's spectrum stands in, and ``--map-csv FOLDER`` also writes the map at each corner as a CSV file that a tester's program can read with ``Table.parse`` of the same module. The map's corner figures are kept in ``analysis/overshoot.py`` (CORNERS), with the runs they come from.

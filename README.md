@@ -41,14 +41,14 @@ The first integrator samples the input on 2 pF capacitors (Cs1, cap_mim_m3_1) in
 
 ## Results
 
-The results come from CI run 6 (`make test`, which runs `signoff run` on both configurations) on a clean clone of commit 3919e3e on 2026-12-26, with the circuits and benches of this commit and the agreement bench still in CI. That run's sine passed its time-out, so function_tt is from the run before the controller (run 5), and the datasheet's results are from the same runs. In those runs OTA1 and the CMFB are simulated from their extracted layouts (capacitance only) and every other block from its schematic, so the column "Source" says extracted wherever a bench holds the first integrator. A dash means the row is judged at tt only. Rows that are not built yet are on `signoff/pending`.
+The results come from CI run 9 (`make test`, which runs `signoff run` on both configurations) on a clean clone of commit d68a71b on 2026-12-26. Two rows run outside CI on the same circuits: function_tt comes from `make sine` and model_agreement from `make agreement` (2026-12-26), and both are on `signoff/pending` for that reason. In these runs OTA1 and the CMFB are simulated from their extracted layouts (capacitance only, each device's fingers merged into one instance) and every other block from its schematic, so the column "Source" says extracted wherever a bench holds the first integrator. The datasheet's results table is generated from the same runs. A dash means the row is judged at tt only. Rows that are not built yet are on `signoff/pending`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|---|
 | sndr | lowest SNDR of four tones at -6 dBFS, 65536 samples (dB) | ≥ 80 | 81.4 | 82.1 | 80.3 | model | model, extracted OTA1 and CMFB |
 | dynamic_range (stretch) | noise floor at -60 to -40 dBFS below full scale (dB) | ≥ 90 | 86.9 | 87.1 | 87.0 | model | model, extracted OTA1 and CMFB |
-| model_agreement (pending, outside CI) | bit density at 0.25 FS, model against transistors, 512 periods | ≤ 0.01 | 0.0039 | 0.0039 | 0.0020 | agreement, CI run 6 | model and extracted core |
-| function_tt | SNDR at -6 dBFS, 4096 samples (dB) | ≥ 76 | 82.8 (run 5, before the controller) | – | – | sine | extracted |
+| model_agreement (pending, outside CI) | bit density at 0.25 FS, model against transistors, 512 periods | ≤ 0.01 | 0.0039 | 0.0039 | 0 | agreement (`make agreement`) | model and extracted core |
+| function_tt (pending, outside CI) | SNDR at -6 dBFS, 4096 samples (dB) | ≥ 76 | 79.3 | – | – | sine (`make sine`) | extracted |
 | function | bit density at 0.25 FS | 0.615 to 0.635 | 0.623 | 0.623 | 0.625 | dc | extracted |
 | power | total power (mW) | ≤ 1.0 | 0.729 | (0.472) | (1.089) | dc | extracted |
 | offset | input offset, mean ± 3 sigma of 30 samples (mV) | ±12 | -3.75 to +4.78 | – | – | offset1 | extracted |
@@ -132,7 +132,7 @@ The specification's SNDR is carried by a Python model of the loop (`model/modula
 - the comparator's offset and hysteresis from its trip points on a staircase,
 - OTA1 and OTA2 noise from `.noise` of each integrator frozen in its integration phase, referred to the virtual ground and folded into the first Nyquist zone, since the state keeps the virtual ground's noise as the sampling switch opens. ngspice has no periodic noise analysis, so this term is an estimate.
 
-The `model` bench (a command bench, `python3 -m model.bench model`) makes every one of these block simulations at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with OTA1 and the CMFB extracted, and then runs 65536 samples for four tones across the band at -6 dBFS with fixed seeds. It prints the lowest of the four as `sndr_db`, and the noise floor at -60 to -40 dBFS against full scale as `dr_db`. The `agreement` bench runs the same characterisation, the whole circuit for 512 periods at 0.25 full scale from reset, and the model over the same record, and prints the absolute difference of the bit densities. It runs outside CI (`make agreement`, see Cost of CI). In CI run 6 it read 0.0039, 0.0039 and 0.0020 at tt, ss_cold and ff_hot (model against the extracted core with the controller), and the first runs without the controller read 0.0020, 0.0020 and 0 (`signoff sim`, 2026-12-26).
+The `model` bench (a command bench, `python3 -m model.bench model`) makes every one of these block simulations at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with OTA1 and the CMFB extracted, and then runs 65536 samples for four tones across the band at -6 dBFS with fixed seeds. It prints the lowest of the four as `sndr_db`, and the noise floor at -60 to -40 dBFS against full scale as `dr_db`. The `agreement` bench runs the same characterisation, the whole circuit for 512 periods at 0.25 full scale from reset, and the model over the same record, and prints the absolute difference of the bit densities. It runs outside CI (`make agreement`, see Cost of CI). On the merged extraction it read 0.0039, 0.0039 and 0 at tt, ss_cold and ff_hot (`make agreement`, 2026-12-26), in CI run 6 on the unmerged extraction 0.0039, 0.0039 and 0.0020, and the first runs without the controller 0.0020, 0.0020 and 0. One decision in 512 is 0.0020.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -162,7 +162,7 @@ The planted fault `tests/faults/ota1_pair_one_unit.patch` leaves OTA1's input pa
 
 Each row gives the registered outputs from the clock edge that starts the period. After a pin reset int1_hold falls one edge before int1_rst. The `rtl` bench runs a self-checking Icarus testbench (`tb/controller_tb.sv`, with a reference model of its own, seed 1801) on the RTL and on the routed netlist with the kit's cell models, and the `flow` bench runs the kit's stock OpenROAD flow on sky130hd with slow and fast Liberty, a 5% derate and a hold margin of 0.1 ns (`flow/run.py`). The planted fault `tests/faults/controller_no_agreement.patch` drops the agreement check.
 
-In the whole-circuit benches the RTL runs in Icarus through ngspice's d_cosim (`circuit/controller.spice`), with a kit buffer on each output, so its logic adds no transistor steps to a period. The testmode bench drives the frame from the tm pins, pulses rst in the middle of the first frame and returns tm0 to normal during the second.
+In the whole-circuit benches the RTL runs through ngspice's d_cosim, built by Verilator (`circuit/controller.spice`), with a kit buffer on each output, so its logic adds no transistor steps to a period. The testmode bench drives the frame from the tm pins, pulses rst in the middle of the first frame and returns tm0 to normal during the second.
 
 ### Layout
 
@@ -234,7 +234,7 @@ Before the model and the controller, a clean-clone CI run (`.ci/run` with an emp
 
 The first clean-clone run with the model, the controller in the whole-circuit benches and the agreement bench (run 6, commit 3919e3e) took 103.7 minutes and 386.7 core-minutes, with the 16384-sample spectrum running beside it, and its sine ran past its 95-minute time-out. With the agreement bench out of CI, run 7 (e8476ca) had every other bench done 34 minutes in, but its sine was still running at 65 minutes, and the landing run of 38f51ab ended after 117 minutes with the sine past its 110.
 
-Run 8 (commit 3c3672d, 2026-12-26) has the sine and the agreement outside CI, the extraction's fingers merged and the offset bench on Gear integration. It took 30.5 minutes and 168.4 core-minutes, with the sine running beside it on one core, and ended SIGNOFF OPEN with only the two rows that run outside CI open and all three planted faults caught. Its eight runs side by side took about 1.6 times their time alone (dc, 20 minutes a corner), so CI now runs four simulations at a time (`JOBS` in the Makefile). RUN9
+Run 8 (commit 3c3672d, 2026-12-26) has the sine and the agreement outside CI, the extraction's fingers merged and the offset bench on Gear integration. It took 30.5 minutes and 168.4 core-minutes, with the sine running beside it on one core, and ended SIGNOFF OPEN with only the two rows that run outside CI open and all three planted faults caught. Its eight runs side by side took about 1.6 times their time alone (dc, 20 minutes a corner), so CI now runs four simulations at a time (`JOBS` in the Makefile). Run 9 (commit d68a71b, 2026-12-26), the same with four simulations at a time, took 38.2 minutes and 134.2 core-minutes, again with the sine beside it on one core, and ended SIGNOFF OPEN with the same two rows open, the same figures as run 8 and all three planted faults caught (282 s). The three dc runs took 13.8 minutes a corner against 20. The sine from `make sine` took 103 minutes of one core beside runs 8 and 9 and read 79.3 dB, where run 5 read 82.8 dB on the unmerged extraction without the controller. Its spectrum holds the third harmonic at -83 dB and the two bins next to DC at -63 and -69 dB, and no flat floor of the kind that a lost decision leaves, and the row's description allows 3 dB of scatter for one 4096-sample record.
 
 ## Using it
 

@@ -137,7 +137,7 @@ Cost of CI
 
 1. The agreement bench out of CI (run 7 of e8476ca): not measured, because the run did not finish.
 2. OTA1's fingers merged, the sine out of CI and the offset bench on Gear integration with device bypass (run 8 of 3c3672d, the sine running beside it on one core): 168.4 core-minutes and 30.5 minutes, SIGNOFF OPEN with only the two rows that run outside CI open. Its eight runs side by side each took about 1.6 times their time alone (dc, 20 minutes a corner against about 12.4).
-3. The same with four simulations at a time instead of eight (run 9 of d68a71b, the sine again beside it): 134.2 core-minutes and 38.2 minutes, the same figures. This is the setting CI keeps.
+3. The same with four simulations at a time instead of eight (run 9 of d68a71b, the sine again beside it): 134.2 core-minutes and 38.2 minutes, the same figures. This is the setting CI keeps, and run 10 of 97da3c8, alone on the machine, took 127.9 core-minutes and 36.9 minutes.
 
 Layout
 ------

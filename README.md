@@ -50,7 +50,7 @@ The results come from CI run 9 (`make test`, which runs `signoff run` on both co
 | model_agreement (pending, outside CI) | bit density at 0.25 FS, model against transistors, 512 periods | ≤ 0.01 | 0.0039 | 0.0039 | 0 | agreement (`make agreement`) | model and extracted core |
 | function_tt (pending, outside CI) | SNDR at -6 dBFS, 4096 samples (dB) | ≥ 76 | 79.3 | – | – | sine (`make sine`) | extracted |
 | function | bit density at 0.25 FS | 0.615 to 0.635 | 0.623 | 0.623 | 0.625 | dc | extracted |
-| power | total power (mW) | ≤ 1.0 | 0.729 | (0.472) | (1.089) | dc | extracted |
+| power | total power (mW) | ≤ 1.0 | 0.729 | (0.471) | (1.089) | dc | extracted |
 | offset | input offset, mean ± 3 sigma of 30 samples (mV) | ±12 | -3.75 to +4.78 | – | – | offset1 | extracted |
 | phase_margin_dm | first integrator, differential (deg) | ≥ 55 | 61.2 | 62.0 | 60.6 | stb1 | extracted |
 | phase_margin_cm | first integrator, common mode (deg) | ≥ 55 | 78.0 | 74.1 | 78.0 | stb1 | extracted |
@@ -84,7 +84,7 @@ The results come from CI run 9 (`make test`, which runs `signoff run` on both co
 | stb2_output_cm | clocked outputs against vcm (mV) | ±10 | -2.82 | +2.24 | -2.76 | stb2 | schematic OTA2, extracted CMFB |
 | stb2_cmc_margin | cmc device's least margin (mV) | ≥ 0 | 361 | 268 | 434 | stb2 | schematic OTA2, extracted CMFB |
 | stb2_frozen_convergence | frozen against clocked common modes (mV) | ≤ 2 | 0.29 | 0.23 | 0.16 | stb2 | schematic OTA2, extracted CMFB |
-| bias_startup | settle_us after a 2 us ramp / 200 us ramp | 0 to 20 | 0.65 / 0 | 1.00 / 0 | 0.29 / 0 | startup | schematic |
+| bias_startup | settle_us after a 2 us ramp / 200 us ramp | 0 to 20 | 0.65 / 0 | 0.97 / 0 | 0.29 / 0 | startup | schematic |
 | bias_running_current | ib1 of the steady copy (uA) | 5 to 20 | 9.87 | 6.92 | 13.7 | startup | schematic |
 | comparator_decision | strobe width less bit-latch set time, 1 mV input (ns) | ≥ 0 | 0.927 | 1.07 | 0.753 | comparator | schematic |
 | comparator_sign | wrong decisions of 30, 1 mV alternating and after 0.5 V | 0 | 0 | 0 | 0 | comparator | schematic |
@@ -234,7 +234,7 @@ Before the model and the controller, a clean-clone CI run (`.ci/run` with an emp
 
 The first clean-clone run with the model, the controller in the whole-circuit benches and the agreement bench (run 6, commit 3919e3e) took 103.7 minutes and 386.7 core-minutes, with the 16384-sample spectrum running beside it, and its sine ran past its 95-minute time-out. With the agreement bench out of CI, run 7 (e8476ca) had every other bench done 34 minutes in, but its sine was still running at 65 minutes, and the landing run of 38f51ab ended after 117 minutes with the sine past its 110.
 
-Run 8 (commit 3c3672d, 2026-12-26) has the sine and the agreement outside CI, the extraction's fingers merged and the offset bench on Gear integration. It took 30.5 minutes and 168.4 core-minutes, with the sine running beside it on one core, and ended SIGNOFF OPEN with only the two rows that run outside CI open and all three planted faults caught. Its eight runs side by side took about 1.6 times their time alone (dc, 20 minutes a corner), so CI now runs four simulations at a time (`JOBS` in the Makefile). Run 9 (commit d68a71b, 2026-12-26), the same with four simulations at a time, took 38.2 minutes and 134.2 core-minutes, again with the sine beside it on one core, and ended SIGNOFF OPEN with the same two rows open, the same figures as run 8 and all three planted faults caught (282 s). The three dc runs took 13.8 minutes a corner against 20. The sine from `make sine` took 103 minutes of one core beside runs 8 and 9 and read 79.3 dB, where run 5 read 82.8 dB on the unmerged extraction without the controller. Its spectrum holds the third harmonic at -83 dB and the two bins next to DC at -63 and -69 dB, and no flat floor of the kind that a lost decision leaves, and the row's description allows 3 dB of scatter for one 4096-sample record.
+Run 8 (commit 3c3672d, 2026-12-26) has the sine and the agreement outside CI, the extraction's fingers merged and the offset bench on Gear integration. It took 30.5 minutes and 168.4 core-minutes, with the sine running beside it on one core, and ended SIGNOFF OPEN with only the two rows that run outside CI open and all three planted faults caught. Its eight runs side by side took about 1.6 times their time alone (dc, 20 minutes a corner), so CI now runs four simulations at a time (`JOBS` in the Makefile). Run 9 (commit d68a71b, 2026-12-26), the same with four simulations at a time, took 38.2 minutes and 134.2 core-minutes, again with the sine beside it on one core, and ended SIGNOFF OPEN with the same two rows open, the same figures as run 8 and all three planted faults caught (282 s). The three dc runs took 13.8 minutes a corner against 20. Run 10 (commit 97da3c8), with nothing else on the machine, took 36.9 minutes and 127.9 core-minutes with the same figures and all three faults caught. The sine from `make sine` took 103 minutes of one core beside runs 8 and 9 and read 79.3 dB, where run 5 read 82.8 dB on the unmerged extraction without the controller. Its spectrum holds the third harmonic at -83 dB and the two bins next to DC at -63 and -69 dB, and no flat floor of the kind that a lost decision leaves, and the row's description allows 3 dB of scatter for one 4096-sample record.
 
 ## Using it
 

@@ -94,8 +94,9 @@ RUN := build/signoff/modulator/spec
 DATE ?= $(shell date +%F)
 datasheet:
 	$(VENV)/bin/pip install --quiet matplotlib
-	$(VENV)/bin/python doc/datasheet.py --values $(RUN)/values.csv build/sine_tt/spec/values.csv \
-		build/agreement_*/spec/values.csv --label "sign-off run of $(DATE)" --date $(DATE) \
+	$(VENV)/bin/python doc/datasheet.py --values $(RUN)/values.csv --label "sign-off run of $(DATE)" --date $(DATE) \
+		--printed function_tt=tt=build/sine_tt/spec/sine/tt/post.log \
+		$(foreach corner,tt ss_cold ff_hot,model_agreement=$(corner)=build/agreement_$(corner)/spec/agreement/$(corner)/command.log) \
 		--parameters $(RUN)/model/tt/parameters.json --stb1 $(RUN)/stb1/tt --testmode $(RUN)/testmode/tt \
 		--bits build/sine_tt/spec/sine/tt/bits.txt --deck bench/sine.sp --bits-label "sine at tt, extracted core"
 

@@ -274,9 +274,10 @@ Regenerating the tables and plots
 .. code-block:: sh
 
    python3 doc/datasheet.py --values build/signoff/modulator/spec/values.csv \
-       build/sine_tt/spec/values.csv build/agreement_*/spec/values.csv \
        --label "sign-off run of DATE" --date DATE \
+       --printed function_tt=tt=build/sine_tt/spec/sine/tt/post.log \
+       model_agreement=tt=build/agreement_tt/spec/agreement/tt/command.log ... \
        --parameters PARAMETERS_JSON --bits build/sine_tt/spec/sine/tt/bits.txt --deck bench/sine.sp \
        --bits-label "sine at tt, extracted core" --stb1 STB1_RUN --testmode TESTMODE_RUN
 
-PARAMETERS_JSON is the model's parameter file at tt, and STB1_RUN and TESTMODE_RUN are the run folders of stb1 and testmode at tt, each from ``signoff sim ... --out DIR`` (the files lie under DIR/spec/BENCH/tt). With ``--model-spectrum`` in place of ``--bits`` the model's spectrum stands in, and ``--map-csv FOLDER`` also writes the map at each corner as a CSV file that a tester's program can read with ``Table.parse`` of the same module. The map's corner figures are kept in ``analysis/overshoot.py`` (CORNERS), with the runs they come from.
+``--printed`` takes a row's figure as its bench printed it in a run kept out of sign-off, one ROW=CORNER=LOG for each corner (``make datasheet`` names the sine's and the agreement's logs). PARAMETERS_JSON is the model's parameter file at tt, and STB1_RUN and TESTMODE_RUN are the run folders of stb1 and testmode at tt, each from ``signoff sim ... --out DIR`` (the files lie under DIR/spec/BENCH/tt). With ``--model-spectrum`` in place of ``--bits`` the model's spectrum stands in, and ``--map-csv FOLDER`` also writes the map at each corner as a CSV file that a tester's program can read with ``Table.parse`` of the same module. The map's corner figures are kept in ``analysis/overshoot.py`` (CORNERS), with the runs they come from.

@@ -78,8 +78,9 @@ def read_values(paths):
 
 
 def read_printed(entries, found):
-    """Add rows that a bench printed in a run kept out of sign-off, from ROW=CORNER=LOG entries."""
+    """Add rows that a bench printed in a run kept out of sign-off, from ROW=CORNER=LOG entries; the logs read."""
     rows = {row["name"]: row for row in spec_rows(CONFIG)}
+    logs = []
     for entry in entries:
         parts = entry.split("=", 2)
         if len(parts) != 3 or parts[0] not in rows or parts[1] not in CORNERS:
@@ -90,7 +91,8 @@ def read_printed(entries, found):
         if figure not in printed:
             raise MeasurementError(f"{log} prints no {figure}")
         found.setdefault(name, {})[corner] = (printed[figure], rows[name].get("unit", ""), "schematic")
-    return found
+        logs.append(log)
+    return logs
 
 
 def number(value):
@@ -321,8 +323,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
     out = Path(options.out)
     try:
-        values = read_printed(options.printed, read_values(options.values))
-        logs = [entry.split("=", 2)[2] for entry in options.printed]
+        values = read_values(options.values)
+        logs = read_printed(options.printed, values)
         write_results(out, options.values + logs, values, options.label, options.map_csv)
         plot_sndr(options.parameters, out / "datasheet_sndr.png")
         if options.bits:

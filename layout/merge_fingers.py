@@ -35,7 +35,7 @@ def merge(body):
         if not line[:1] in "Xx":
             kept.append(line)
             continue
-        name, nodes, model, values = parse(line)
+        _, nodes, model, values = parse(line)
         if not MOSFET.match(model) or len(nodes) != 4 or {"m", "mult"} & set(values) \
                 or values.get("nf", "1") not in ("1", "1.0"):
             kept.append(line)
@@ -44,15 +44,15 @@ def merge(body):
         key = (model, gate, bulk, frozenset((drain, source)), values["w"], values["l"])
         if key not in groups:
             order.append(key)
-        groups[key].append((name, nodes, values))
+        groups[key].append((line, nodes, values))
 
     merged = []
     for key in order:
         fingers = groups[key]
-        name, (drain, gate, source, bulk), values = fingers[0]
+        first, (drain, gate, source, bulk), values = fingers[0]
         count = len(fingers)
         if count == 1:
-            merged.append(" ".join([name, drain, gate, source, bulk, key[0]] + [f"{k}={v}" for k, v in values.items()]))
+            merged.append(first)
             continue
 
         # each finger's drain-side area goes with the first finger's drain net
@@ -64,7 +64,7 @@ def merge(body):
             sums["pd"] += float(own.get("ps" if flipped else "pd", 0))
             sums["ps"] += float(own.get("pd" if flipped else "ps", 0))
         areas = [f"{k}={sums[k] / count:.6g}" for k in AREAS]
-        merged.append(" ".join([name, drain, gate, source, bulk, key[0], *areas, f"w={values['w']}",
+        merged.append(" ".join([first.split()[0], drain, gate, source, bulk, key[0], *areas, f"w={values['w']}",
                                 f"l={values['l']}", f"m={count}", f"mult={count}"]))
     return merged, kept
 

@@ -123,6 +123,14 @@ Test-mode controller
 
 **Two clock edges for one.** The first testmode run with the controller in d_cosim started the frame a period early and held int1_rst for seven periods instead of eight (tt, extracted core). Its input bridge had thresholds at 0.45 and 0.55 of the supply, and between them it passes an unknown. Verilog takes 0 to x and then x to 1 as two rising edges, so whenever the solver put a time point inside that 0.2 ns band the controller counted a clock twice. A bare d_cosim deck with steps of 0.02 ns reproduced it (the frame began two periods early and lasted four), and with one threshold at half the supply it keeps the RTL's timing at any step. The bridge now has that one threshold.
 
+**No overshoot map at ss_cold.** The datasheet's map fits a small-signal network of the first integrator's transfer to stb1's crossover and margin and to the testmode run's pad overshoot at each corner. At ss_cold no output resistance brought the network below 6.6% at the pad at stb1's 62.0 degrees, where the testmode run shows 2.0% (extracted core). The attempts, each on the network alone:
+
+1. Each corner's own switch resistance in series with Cs1, from DC runs of the lvt transmission gate (820, 2240 and 565 ohm at tt, ss_cold and ff_hot, 2026-12-26) in place of 500 ohm everywhere. The network's output then crosses its final value 33.0 ns after the plate switches, against 34 ns in the testmode run, but the least pad overshoot is still 4.8%. This is kept, and the tt map reads the Cc-scaled copies within 0.6 degrees.
+2. Plate capacitances from an AC run at ss_cold (96 fF at the bottom plate, 32 fF at the top): 4.81%.
+3. A pole-zero doublet in the OTA at 2, 5 and 10 MHz: 5.0 to 6.1%.
+
+The datasheet gives no ss_cold column, and the item is on ``signoff/pending``.
+
 Cost of CI
 ----------
 

@@ -8,7 +8,9 @@ XMTP ibias enb nbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMOFF nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * followers
-* The outputs sit at 0.2 to 0.4 V. The lvt device at minimum L gives the highest level, which keeps the sinks in saturation.
+* The outputs sit at y1's common mode less the follower's gate-source voltage, which grows at slow,
+* cold corners and shrinks at fast, hot ones, so their level moves with process and temperature.
+* The lvt device at minimum L gives the highest level, which keeps the sinks in saturation.
 XMFP vdd inp outp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ gm about 5 mS, overlap kept under 30 fF
 XMFN vdd inn outn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
 

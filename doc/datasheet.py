@@ -43,6 +43,12 @@ SOURCES = {"stb1": "extracted core", "settle1": "extracted core", "offset1": "ex
            "stb2": "extracted CMFB", "startup": "schematic", "comparator": "schematic",
            "rtl": "RTL and routed netlist", "flow": "routed netlist"}
 
+# What a row's figures hold for beyond the limits file's words. The testmode bench does not set the
+# bit that the second DAC holds in the transfer period; copies of its deck that also save the DAC's
+# selects read it at each corner (extracted core, 2026-12-27). A change to the deck or the circuit can
+# move that bit, so it is read again before the tables are regenerated from another run.
+CONDITIONS = {"test_overshoot": "with a 1 in the transfer period at tt and ff_hot and a 0 at ss_cold"}
+
 
 def spec_rows(path):
     """[[spec]] rows of a configuration and the files it includes, in the order they are read."""
@@ -149,7 +155,8 @@ def results_table(values, names):
         high = number(max(numbers)) if judged > 1 else "–"
         unit = row.get("unit", "") or "–"
         source = SOURCES.get(row["figure"].split(".")[0], ", ".join(sorted(netlists))) if netlists else "not run"
-        rows.append([f"``{name}``", row.get("about", ""), unit, limit_text(row), *cells, low, high, source])
+        about = ", ".join(part for part in (row.get("about", ""), CONDITIONS.get(row["name"], "")) if part)
+        rows.append([f"``{name}``", about, unit, limit_text(row), *cells, low, high, source])
     header = ["Row", "Figure", "Unit", "Limit", "tt (typ)", "ss_cold", "ff_hot", "Min", "Max", "Source"]
     return list_table(header, rows, widths=[14, 30, 6, 8, 8, 8, 8, 6, 6, 8])
 

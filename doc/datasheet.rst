@@ -46,7 +46,7 @@ Pins
      - bitstream, 1 for a positive input
    * - tp, tn
      - analog output
-     - 0.2 to 0.4 V in test mode, vdd otherwise
+     - in test mode, y1's common mode less the follower's gate-source voltage, which moves with process and temperature (the step is read as tp - tn); vdd otherwise
      - y1 through the test buffer, for a pad load of 10 pF each
 
 The first integrator's test controls int1_rst, int1_hold, dac1_mid and buf_en are outputs of the test-mode controller (``rtl/controller.sv``) inside the block, not pins.
@@ -128,6 +128,8 @@ The tester applies a DC input Vt = 0.2 V differential on inp and inn, through th
 
 The overshoot is the peak of tp - tn beyond its settled value, within the ph2 of period 8 (the 240 ns after clk falls), as a percentage of the step. The settled value is taken later in the hold, for example four periods after the transfer as the testmode bench does. Note that every later ph2 of the hold kicks y1 by up to about 30 mV for a few nanoseconds, and the recovery from a kick can overshoot, so the peak must be taken within the transfer itself. For example, the testmode run at ss_cold read 2.0% within the transfer and 3.0% over the whole hold (extracted core, 2026-12-26). The testmode bench, and with it the row ``test_overshoot``, takes the peak up to the middle of period 9, before the next ph2.
 
+The overshoot also depends on the bit that the second integrator's DAC holds in the transfer period, because the second integrator keeps converting and its sampling of y1 kicks y1 as ph2 starts. A 0 there reads higher than a 1, and the test mode does not set that bit, so a tester meets both.
+
 The table below maps the pad's overshoot to the first integrator's differential phase margin at each corner. A tester at room temperature uses the tt column. The map holds for Vt = 0.2 V only, because the step is not quite linear: with Vt = 0.05 V the design's pad overshoot read 7.05% against 7.60% (testmode at tt on the schematic, 2026-12-26).
 
 .. include:: datasheet_results.rst
@@ -169,6 +171,8 @@ At each corner the network takes its capacitors and feedback factor from the mod
      - none
      - at least 4.9
      - 2.12
+
+The testmode runs that the tt and ff_hot networks are fitted to (2026-12-26, extracted core) did not record the bit that the second DAC held in their transfer periods. Their figures match copies of the testmode deck that hold a 0 there: 8.46% at the pad and 8.71% at y1 at tt, and 11.20% and 11.57% at ff_hot (the frame entered one period later at tt and two at ff_hot, with the DAC's selects saved, extracted core, 2026-12-27). The deck as committed holds a 1 there at tt and ff_hot and reads 7.51% and 10.16% at the pad, which the map reads as 62.1 and 61.4 degrees against stb1's 61.2 and 60.6, so with a 1 in the transfer period the map reads the margin about 0.8 to 0.9 degrees high.
 
 At ss_cold no output resistance brings the network's pad overshoot below 4.8% at the 62 degree margin of stb1, while the testmode run shows 2.0%, so no map is given there. In that run the output crosses its final value about 34 ns after Cs1's plate switches, against 21 ns at tt, although stb1's crossover is only 14% lower there. The switches' 2240 ohm explain that delay (33.0 ns in the network, 21.8 ns at tt) but not the small overshoot, which was 6.6% with 500 ohm. Plate capacitances from an AC run at ss_cold (96 fF at the bottom plate, 32 fF at the top) changed it by 0.01%, a pole-zero doublet in the OTA raised it, and a current limit at the model bench's slew rate (17.7 V/us at ss_cold) lowered it by less than half a percent. The network still lacks something that we have not identified.
 
@@ -218,7 +222,7 @@ The map was checked against transients at known margins. Copies of the design wi
      - 71.2
      - +0.8
 
-The map reads the margin within 0.6 degrees over this range (with 820 ohm of switch resistance at tt), and the two-pole relation reads it up to 4 degrees low. A network whose output resistance was set from stb1's phase at four times the crossover (503 ohm) instead of the testmode run read the same copies 0.3 to 3.8 degrees low. The Cc = 3.01 pF copy's bench figure is 3.98%, which is the kick of a later ph2 rather than the step.
+The bit that the second DAC held in the transfer period was not recorded in the design's run or in any copy's, and at tt a 0 there reads about 0.95% more at the pad than a 1, about 0.9 degrees on the map, so these errors show no accuracy for the map and none is claimed. In the same runs the two-pole relation reads the margin up to 4 degrees low, and a network whose output resistance was set from stb1's phase at four times the crossover (503 ohm) instead of the testmode run read the copies 0.3 to 3.8 degrees low. The Cc = 3.01 pF copy's bench figure is 3.98%, which is the kick of a later ph2 rather than the step.
 
 Results
 -------

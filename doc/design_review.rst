@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and its locked limits. A second reading added cases 12 to 15. Cases 16 to 25 came from a review of the first whole circuit, read from its netlists, benches and waveforms. Case 26 came from checking the spectrum measurement against white noise of known level, case 27 from the first whole-circuit runs with the controller's logic in them, and case 28 from the CI runs that followed. Each row gives the failing case, its severity, the fix now in the design (or why there is none yet) and the test or run that covers it. "Not built yet" means the part is on ``signoff/pending`` and the rule is written into that part's description there.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and its locked limits. A second reading added cases 12 to 15. Cases 16 to 25 came from a review of the first whole circuit, read from its netlists, benches and waveforms. Case 26 came from checking the spectrum measurement against white noise of known level, case 27 from the first whole-circuit runs with the controller's logic in them, case 28 from the CI runs that followed, and case 29 from reading the second DAC's bit in the test step. Each row gives the failing case, its severity, the fix now in the design (or why there is none yet) and the test or run that covers it. "Not built yet" means the part is on ``signoff/pending`` and the rule is written into that part's description there.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - serious
      - Magic's extraction gave OTA1 every finger as an instance of its own. The simulated netlist now carries each device's fingers as one instance with m and mult, with every wire capacitance kept, which takes a period to 0.78 of its cost with the same figures in stb1. The sine still needs about 100 minutes alone, so it runs outside CI (``make sine``) and ``function_tt`` is on ``signoff/pending``.
      - ``make sine``; the agreement of stb1's figures on both netlists (README, Layout); tests/test_merge_fingers.py
+   * - 29
+     - The test mode leaves the second DAC's bit in the transfer period free, and a 0 there reads about 1% more pad overshoot than a 1.
+     - minor
+     - None in the circuit; the documents name each figure's bit.
+     - no bench; deck copies saving the DAC's selects

@@ -125,7 +125,7 @@ Test-mode controller
 
 **No overshoot map at ss_cold.** The datasheet's map fits a small-signal network of the first integrator's transfer to stb1's crossover and margin and to the testmode run's pad overshoot at each corner. At ss_cold no output resistance brought the network below 6.6% at the pad at stb1's 62.0 degrees, where the testmode run shows 2.0% (extracted core). The attempts, each on the network alone:
 
-1. Each corner's own switch resistance in series with Cs1, from DC runs of the lvt transmission gate (820, 2240 and 565 ohm at tt, ss_cold and ff_hot, 2026-12-26) in place of 500 ohm everywhere. The network's output then crosses its final value 33.0 ns after the plate switches, against 34 ns in the testmode run, but the least pad overshoot is still 4.8%. This is kept, and the tt map reads the Cc-scaled copies within 0.6 degrees.
+1. Each corner's own switch resistance in series with Cs1, from DC runs of the lvt transmission gate (820, 2240 and 565 ohm at tt, ss_cold and ff_hot, 2026-12-26) in place of 500 ohm everywhere. The network's output then crosses its final value 33.0 ns after the plate switches, against 34 ns in the testmode run, but the least pad overshoot is still 4.8%. This is kept. The Cc-scaled copies that check the tt map read within 0.6 degrees of it, but the bit that the second DAC held in their transfer periods was not recorded, and the two bits lie about 0.9 degrees apart on that map.
 2. Plate capacitances from an AC run at ss_cold (96 fF at the bottom plate, 32 fF at the top): 4.81%.
 3. A pole-zero doublet in the OTA at 2, 5 and 10 MHz: 5.0 to 6.1%.
 

@@ -37,7 +37,7 @@ The first integrator samples the input on 2 pF capacitors (Cs1, cap_mim_m3_1) in
 | rst | input | logic | high clears both integrators and the bit |
 | tm0, tm1 | input | logic | test mode (tm1 tm0): 00 normal, 01 integrator step, 10 and 11 normal (reserved) |
 | bs | output | logic | bitstream, 1 for a positive input |
-| tp, tn | output | 0.2 to 0.4 V | first integrator through the test buffer, 10 pF pad load each |
+| tp, tn | output | in test mode, y1's common mode less the follower's gate-source voltage, which moves with process and temperature (the step is read as tp - tn); vdd otherwise | first integrator through the test buffer, 10 pF pad load each |
 
 ## Results
 
@@ -63,7 +63,7 @@ The results come from CI run 9 (`make test`, which runs `signoff run` on both co
 | settling | 0.05% of the clocked step (ns) | ≤ 200 | 81.8 | 100.4 | 70.4 | settle1 | extracted |
 | settle1_step | step against a1 (u - v) (%) | ±1 | -0.10 | +0.07 | -0.30 | settle1 | extracted |
 | reset_y1 | first integrator at the end of reset (mV) | ≤ 10 | 0.31 | 0.33 | 0.31 | settle1 | extracted |
-| test_overshoot (stretch) | pad overshoot of the test step (%) | ≤ 12 | 7.51 | 2.52 | 10.2 | testmode | extracted |
+| test_overshoot (stretch) | pad overshoot of the test step, with a 1 in the transfer period at tt and ff_hot and a 0 at ss_cold (%) | ≤ 12 | 7.51 | 2.52 | 10.2 | testmode | extracted |
 | testmode_step | test step at the integrator (mV) | 90 to 110 | 99.97 | 100.15 | 99.78 | testmode | extracted |
 | testmode_input_common_mode | virtual grounds against vcmi in the step (mV) | ±10 | 0.64 | 1.91 | 0.56 | testmode | extracted |
 | control_retiming | retimed edges inside a phase they gate | 0 | 0 | 0 | 0 | testmode | extracted |
@@ -89,7 +89,7 @@ The results come from CI run 9 (`make test`, which runs `signoff run` on both co
 | comparator_decision | strobe width less bit-latch set time, 1 mV input (ns) | ≥ 0 | 0.927 | 1.07 | 0.753 | comparator | schematic |
 | comparator_sign | wrong decisions of 30, 1 mV alternating and after 0.5 V | 0 | 0 | 0 | 0 | comparator | schematic |
 
-Power is judged at tt only; the other corners are shown in brackets. The margin shifts from 0.1 to 1 Gohm of bias resistance stay below 0.2 degrees in every case (rows `stb1_phase_shift_*`, `stb2_phase_shift_*`). The output common mode of the first integrator starts up within 7.9, 10.9 and 7.9 periods of the end of the supply ramp at tt, ss_cold and ff_hot (stb1, cm_startup_periods, extracted), against 10.9 periods at tt before the top sources were split (schematic).
+Power is judged at tt only; the other corners are shown in brackets. The test step's pad overshoot depends on the bit that the second DAC holds in the transfer period, which the test mode does not set. Copies of the testmode deck that also save the DAC's selects, run on the same circuits on 2026-12-27, read the same pad overshoots as run 9 to the digits shown, with a 1 there at tt and ff_hot and a 0 at ss_cold. With the frame entered one period later the tt copy holds a 0 and reads 8.46%. The margin shifts from 0.1 to 1 Gohm of bias resistance stay below 0.2 degrees in every case (rows `stb1_phase_shift_*`, `stb2_phase_shift_*`). The output common mode of the first integrator starts up within 7.9, 10.9 and 7.9 periods of the end of the supply ramp at tt, ss_cold and ff_hot (stb1, cm_startup_periods, extracted), against 10.9 periods at tt before the top sources were split (schematic).
 
 The first integrator's rows on the schematic, from `signoff sim signoff/modulator.toml BENCH --corner CORNER --schematic` on 2026-12-25 and 2026-12-26, stand beside the extracted ones above as follows.
 
@@ -102,7 +102,7 @@ The first integrator's rows on the schematic, from `signoff sim signoff/modulato
 | settling to 0.05% (ns) | 74.9 | 81.9 | 78.8 | 100.4 | 73.2 | 70.4 | settle1 |
 | step against a1 (u - v) (%) | -0.04 | -0.10 | +0.14 | +0.07 | -0.23 | -0.30 | settle1 |
 | first integrator at the end of reset (mV) | 0.00002 | 0.31 | 0.00005 | 0.33 | 0.00003 | 0.31 | settle1 |
-| pad overshoot of the test step (%) | 7.60 | 8.45 | 2.78 | 2.97 | 10.25 | 11.2 | testmode |
+| pad overshoot of the test step, bit in the transfer period not recorded (%) | 7.60 | 8.45 | 2.78 | 2.97 | 10.25 | 11.2 | testmode |
 | test step at the integrator (mV) | 99.96 | 99.97 | 100.14 | 100.15 | 99.76 | 99.78 | testmode |
 
 The comparator bench at the five crossings of `sweeps/crossings.toml` leaves at least 0.15 ns, at ss_cold_rclow, where low passives shorten the strobe to 1.00 ns while the latch still needs 0.85 ns. Every block's shortest bench at the crossings is tabled in the corners document (Corners and crossings), with the corner offset runs.
@@ -200,7 +200,7 @@ The figures come from `signoff run signoff/ota1.toml`. The schematic reads 76.4,
 | differential crossover (MHz) | 15.3 | 14.6 | stb1 |
 | clocked output common mode against vcm (mV) | -4.03 | -1.83 | stb1 |
 | settling to 0.05% (ns) | 75.0 | 81.9 | settle1 |
-| pad overshoot of the test step (%) | 7.60 | 8.45 | testmode |
+| pad overshoot of the test step, bit in the transfer period not recorded (%) | 7.60 | 8.45 | testmode |
 
 `make extract` takes Magic's extraction of both cells (`signoff extract signoff/ota1.toml ota1 cmfb`) and writes it again with the fingers of each device as one instance with m and mult (`layout/merge_fingers.py`). Every wire capacitance stays, and each finger's drain and source areas are averaged on the instance's own orientation, so the netlist is the same circuit. The kit's models scale mismatch with mult, so a merged device draws the mismatch of its whole area. Magic gives OTA1 191 instances and the merged netlist 61, a whole-circuit period costs about a fifth less (a 521-period copy of the sine deck at tt took 743 s against 957 s), and stb1 at tt reads the same margins, crossover and common modes to the digits printed (61.21 degrees, 17.35 dB, 14.57 MHz, 0.98 mV). The configuration names the merged netlists as the cells' `extracted`, which signoff matches against the schematic and against the capacitance that Magic finds.
 

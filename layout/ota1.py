@@ -287,6 +287,7 @@ def fingers(drawing, x0, y0, kind, width, length, strips, gates, stub=None):
             same_side[-1][3] = i
         else:
             runs.append([net, side, i, i])
+    npc = {}
     for net, side, first, last in runs:
         left = x0 + STRIP + first * pitch
         right = x0 + STRIP + last * pitch + length
@@ -301,7 +302,10 @@ def fingers(drawing, x0, y0, kind, width, length, strips, gates, stub=None):
         bar_high = bar_low + BAR
         drawing.box(POLY, left, bar_low, right, bar_high)
         drawing.box(LI, left, bar_low, right, bar_high)
-        drawing.box(NPC, left - 0.02, bar_low - 0.02, right + 0.02, bar_high + 0.02)
+        # licon.15: NPC encloses every poly licon by 0.1 um; the cuts lie within 0.05 um of the
+        # bar's ends and 0.08 um of its sides
+        drawing.box(NPC, left - 0.05, bar_low - 0.02, right + 0.05, bar_high + 0.02)
+        npc.setdefault(side, []).append((left - 0.05, right + 0.05, bar_low - 0.02, bar_high + 0.02))
         drawing.cuts(LICON, left + 0.05, bar_low + 0.08, right - 0.05, bar_high - 0.08, 0.17, 0.17)
         if way == "left":
             x = x0 - 0.4
@@ -315,6 +319,12 @@ def fingers(drawing, x0, y0, kind, width, length, strips, gates, stub=None):
         drawing.box(MCON, x - 0.085, middle - 0.085, x + 0.085, middle + 0.085)
         drawing.box(MET1, x - 0.115, middle - 0.145, x + 0.115, middle + 0.145)
         pins.append(Pin(net, x, middle, side))
+    # npc.2: NPC of neighbouring bars on one side closer than 0.27 um is filled in between
+    for boxes in npc.values():
+        boxes.sort()
+        for (_, end, low, high), (start, _, _, _) in zip(boxes, boxes[1:]):
+            if 0 < start - end < 0.27:
+                drawing.box(NPC, end, low, start, high)
     return pins
 
 

@@ -154,6 +154,6 @@ Layout
 
 **Metal1 notch at a 0.35 um gate.** At L = 0.35 um the gate bar's contact lands 0.34 um from the strip beside it, so the two met1 stubs leave 0.11 um between them (met1.2 asks 0.14 um). This holds for a diode too, where both stubs are one net and the script's own spacing check does not see it. The gate bars of XMB6, XM7, XM8 and XR7 leave past the outer end of their diffusions.
 
-**NPC short of the gate bars' contacts.** The NPC over each gate contact bar reached 0.02 um past the bar's ends, and the end contacts sit 0.05 to 0.075 um in from them, so NPC enclosed them by only 0.07 to 0.095 um (licon.15 asks 0.1 um): 24 contacts in OTA1 and 16 in the CMFB. Neither the kit's sky130A_mr.drc deck nor Magic's rules check licon.15; the kit's sky130A.lydrc deck with its front-end rules turned on does. NPC now reaches 0.05 um past the bar's ends, and where the NPC of two bars on one side of a diffusion would then come within 0.27 um of each other (npc.2), the gap between them is filled.
+**NPC short of the gate bars' contacts.** The NPC over each gate contact bar reached 0.02 um past the bar's ends, and the end contacts sit 0.05 to 0.075 um in from them, so NPC enclosed them by only 0.07 to 0.095 um (licon.15 asks 0.1 um): 24 contacts in OTA1 and 16 in the CMFB. The kit's sky130A_mr.drc deck has no licon.15 and Magic's rules as the sign-off runs them did not report these contacts; the kit's sky130A.lydrc deck with its front-end rules turned on does. NPC now reaches 0.05 um past the bar's ends, and where the NPC of two bars on one side of a diffusion would then come within 0.27 um of each other (npc.2), the gap between them is filled.
 
 **Metal3 beside a MIM capacitor.** The rgn trunk of the replica's Miller capacitor passed 1.03 um from the load capacitor's plate, and capm.11 keeps unrelated metal3 1.34 um from a MIM. The Miller capacitor was moved left so that the trunk clears the load by 1.73 um.

@@ -183,7 +183,7 @@ In the fixed top sources, topp and topn units are placed about the XR9A pair in 
 
 Wiring follows one pattern. Each source, drain and gate bar leaves its device as a vertical met1 stub to a horizontal met2 track of its net in the channel above or below the row, and met3 trunks join the channels. The MIM top plates are reached through met4. The CMFB holds its sense capacitors at the ends and the refresh capacitors between them, under four transmission-gate columns.
 
-`signoff run signoff/ota1.toml` checks both cells in KLayout's and Magic's DRC, in Magic and netgen LVS, and extracts them with capacitance only. The kit's KLayout deck that it runs, `sky130A_mr.drc`, has no licon.15 (NPC enclosure of a poly contact, 0.1 um), and Magic's rules did not report one, so CI does not check that rule. The kit's other KLayout deck, `sky130A.lydrc`, checks it once its front-end rules are turned on in a copy outside the repository; run that way on both cells on 2026-12-27, outside CI, it reported no licon.15, npc.1 or npc.2 item. Its one row is the DC differential gain of the extracted OTA1 (bench `gain1`), taken as the smallest secant gain over 0.1 V steps while each output swings 0.45 V about vcm, with the CMFB's DC relation held by the bench.
+`signoff run signoff/ota1.toml` checks both cells in KLayout's and Magic's DRC, in Magic and netgen LVS, and extracts them with capacitance only. Its one row is the DC differential gain of the extracted OTA1 (bench `gain1`), taken as the smallest secant gain over 0.1 V steps while each output swings 0.45 V about vcm, with the CMFB's DC relation held by the bench. The kit's KLayout deck that the sign-off runs, `sky130A_mr.drc`, has no licon.15 (NPC enclosure of a poly contact, 0.1 um), and Magic's rules did not report one, so CI does not check that rule. The kit's other KLayout deck, `sky130A.lydrc`, checks it once its front-end rules are turned on in a copy outside the repository; run that way on both cells on 2026-12-27, outside CI, it reported no licon.15, npc.1 or npc.2 item.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|

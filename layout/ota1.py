@@ -304,8 +304,9 @@ def fingers(drawing, x0, y0, kind, width, length, strips, gates, stub=None):
         drawing.box(LI, left, bar_low, right, bar_high)
         # licon.15: NPC encloses every poly licon by 0.1 um; the cuts lie within 0.05 um of the
         # bar's ends and 0.08 um of its sides
-        drawing.box(NPC, left - 0.05, bar_low - 0.02, right + 0.05, bar_high + 0.02)
-        npc.setdefault(side, []).append((left - 0.05, right + 0.05, bar_low - 0.02, bar_high + 0.02))
+        npc_box = (left - 0.05, bar_low - 0.02, right + 0.05, bar_high + 0.02)
+        drawing.box(NPC, *npc_box)
+        npc.setdefault(side, []).append(npc_box)
         drawing.cuts(LICON, left + 0.05, bar_low + 0.08, right - 0.05, bar_high - 0.08, 0.17, 0.17)
         if way == "left":
             x = x0 - 0.4
@@ -322,7 +323,7 @@ def fingers(drawing, x0, y0, kind, width, length, strips, gates, stub=None):
     # npc.2: NPC of neighbouring bars on one side closer than 0.27 um is filled in between
     for boxes in npc.values():
         boxes.sort()
-        for (_, end, low, high), (start, _, _, _) in zip(boxes, boxes[1:]):
+        for (_, low, end, high), (start, _, _, _) in zip(boxes, boxes[1:]):
             if 0 < start - end < 0.27:
                 drawing.box(NPC, end, low, start, high)
     return pins
